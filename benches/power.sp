@@ -34,7 +34,7 @@ cl2 d2 0 10f
 cl3 d3 0 10f
 cl4 d4 0 10f
 
-.option klu
+.option klu rshunt=1e12
 .save v(vdd) v(vrefp) v(vrefn) i(vmdd) i(vmrp) i(vmrn)
 
 .control
@@ -42,6 +42,11 @@ cl4 d4 0 10f
 tran 50p 110n
 let ptot = v(vdd) * i(vmdd) + v(vrefp) * i(vmrp) + v(vrefn) * i(vmrn)
 meas tran p000 avg ptot from=14n to=110n
+let p000mw = 1000 * p000
+echo "power_code000_mw = $&p000mw"
+
+* keep the figure as a string, because the next run starts a new plot
+set p000 = $&p000
 
 * code 101
 alterparam b0 = 1
@@ -51,10 +56,8 @@ tran 50p 110n
 let ptot = v(vdd) * i(vmdd) + v(vrefp) * i(vmrp) + v(vrefn) * i(vmrn)
 meas tran p101 avg ptot from=14n to=110n
 
-let p000mw = 1000 * p000
 let p101mw = 1000 * p101
-let ratio = p000 / p101
-echo "power_code000_mw = $&p000mw"
+let ratio = $p000 / p101
 echo "power_code101_mw = $&p101mw"
 echo "ratio_000_101 = $&ratio"
 .endc

@@ -35,7 +35,7 @@ cl2 d2 0 10f
 cl3 d3 0 10f
 cl4 d4 0 10f
 
-.option klu
+.option klu rshunt=1e12
 .save v(vdd) v(vrefp) v(vrefn) i(vmdd) i(vmrp) i(vmrn)
 
 .control

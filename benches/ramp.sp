@@ -32,7 +32,7 @@ cl2 d2 0 10f
 cl3 d3 0 10f
 cl4 d4 0 10f
 
-.option klu
+.option klu rshunt=1e12
 .save v(clk) v(d0) v(d1) v(d2) v(d3) v(d4) v(vin)
 
 .control

@@ -14,6 +14,7 @@ rrn vrefn_src vrefn 10
 vsrc vin_src 0 0.26
 rin vin_src vin 50
 vclk clk 0 0
+.option rshunt=1e12
 vc0 code0 0 0
 vc1 code1 0 0
 vc2 code2 0 0

@@ -3,14 +3,14 @@
 .subckt comparator VDD VSS INP INN VBIAS OUT
 
 * tail, wide so that its saturation voltage leaves 50 mV of margin at tap 31 and slow
-xm5 s VBIAS VDD VDD sg13_lv_pmos w=16u l=1u ng=8 as=3.64p ad=3.04p ps=23.6u pd=19u
+xm5 s VBIAS VDD VDD sg13_lv_pmos w=20u l=1u ng=10 as=4.4p ad=3.8p ps=28.4u pd=23.8u
 
 * copy of the tail into node b, M7/M5 = 1/2
-xm7 b VBIAS VDD VDD sg13_lv_pmos w=8u l=1u ng=4 as=2.12p ad=1.52p ps=14.1u pd=9.52u
+xm7 b VBIAS VDD VDD sg13_lv_pmos w=10u l=1u ng=5 as=2.2p ad=2.2p ps=14.2u pd=14.2u
 
-* input pair in its own n-well tied to s; 8 um2 each for 1.1 mV of pair offset
-xm1 n3 INN s s sg13_lv_pmos w=16u l=0.5u ng=8 as=3.64p ad=3.04p ps=23.6u pd=19u
-xm2 a INP s s sg13_lv_pmos w=16u l=0.5u ng=8 as=3.64p ad=3.04p ps=23.6u pd=19u
+* input pair in its own n-well tied to s; 10 um2 each for 1 mV of pair offset
+xm1 n3 INN s s sg13_lv_pmos w=20u l=0.5u ng=10 as=4.4p ad=3.8p ps=28.4u pd=23.8u
+xm2 a INP s s sg13_lv_pmos w=20u l=0.5u ng=10 as=4.4p ad=3.8p ps=28.4u pd=23.8u
 
 * diode loads, wide enough that node a leaves the pair 50 mV of margin at tap 1 and fast
 xm3 n3 n3 VSS VSS sg13_lv_nmos w=12u l=1u ng=6 as=2.88p ad=2.28p ps=18.8u pd=14.3u
@@ -29,7 +29,7 @@ xmcn VDD m b VSS sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmch b b a VSS sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * source follower into the latch, a quarter of the tail current
-xm8 OUT VBIAS VDD VDD sg13_lv_pmos w=4u l=1u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+xm8 OUT VBIAS VDD VDD sg13_lv_pmos w=5u l=1u ng=2 as=1.7p ad=0.95p ps=11.4u pd=5.76u
 xm9 VSS b OUT VDD sg13_lv_pmos w=8u l=0.5u ng=4 as=2.12p ad=1.52p ps=14.1u pd=9.52u
 
 .ends comparator

@@ -1,10 +1,8 @@
 * cerise-flash encoder
 
-.include sg13g2_stdcell.spice
-
 * one-hot row, ROW = A and B and C
 * The rows are static and only change while the footers are off, so small
-* devices do. The driver sees at most five pull-down gates.
+* devices are enough. The driver sees at most five pull-down gates.
 .subckt encoder_row VDD VSS A B C ROW
 
 xn1 nh A s1 VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u

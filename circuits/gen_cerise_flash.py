@@ -37,7 +37,8 @@ def main():
         "",
         f"* array wires, {PITCH_FF} fF per slice pitch on each line",
     ]
-    for net in ("VIN", "VBIAS", "CLKL", "CLKLB"):
+    # the clock lines carry their wire load inside clock_driver
+    for net in ("VIN", "VBIAS"):
         total = PITCH_FF * SLICES
         lines.append(f"cw{net.lower()} {net} VSS {total:.1f}f")
     lines += [

@@ -4,10 +4,11 @@
 
 * trip level: nb copies node a at balance, vlt the follower above it
 * Densities match M4 and M9 at code 000 and typical, so the systematic offset stays within 6 mV.
-xmv1 nb VSS VDD VDD sg13_lv_pmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xmv2 nb nb VSS VSS sg13_lv_nmos w=3u l=1u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u
-xmv3 vlt VSS VDD VDD sg13_lv_pmos w=0.3u l=4u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xmv4 VSS nb vlt VDD sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* Both branches run near 1 uA because their power does not scale with the bias code.
+xmv1 nb VSS VDD VDD sg13_lv_pmos w=0.15u l=4u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmv2 nb nb VSS VSS sg13_lv_nmos w=0.8u l=1u as=0.272p ad=0.272p ps=2.28u pd=2.28u
+xmv3 vlt VSS VDD VDD sg13_lv_pmos w=0.15u l=4u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmv4 VSS nb vlt VDD sg13_lv_pmos w=0.8u l=0.5u as=0.272p ad=0.272p ps=2.28u pd=2.28u
 
 * decoupling on vlt against kickback from the first stage
 xmc VSS vlt VSS VSS sg13_lv_nmos w=4u l=2u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u

@@ -120,7 +120,9 @@ The hand estimate sits at the limit of 3 mV because the loads ended in
 moderate inversion (gm3/gm1 above 1) to meet the headroom at tap 1. The
 plan's four 1 mV terms need the loads in strong inversion, which with the
 kit's threshold and this input range leaves the pair without saturation
-margin at tap 1. The offset bench decides; see the results table.
+margin at tap 1. The offset bench measured 4.19 mV (40 mismatch samples,
+typical, schematic), so the hand estimate misses some of the mirror and
+ratio error; the attempts below record what moved it.
 
 Delay estimate
 ~~~~~~~~~~~~~~
@@ -166,3 +168,95 @@ Soft clamps on node B
     about one NMOS threshold away: an NMOS diode from B to A holds the high
     side, and a follower from the reference m holds the low side. This
     shortens the travel but does not reach the 0.15 V of the plan.
+
+Open rows and their attempts
+----------------------------
+
+Two comparator rows are not met by the first cut. Both pull the loads in
+opposite directions, so each attempt is recorded with what it did to the other
+row. Scratch runs are plain ngspice on one slice with the bias ladder at code
+000; the signoff figures come from the benches.
+
+Offset sigma (limit 3 mV)
+    #. Loads 2/1 um, pair 24/0.5 um: the pair lost saturation at tap 1
+       (-52 mV of margin at typical, -110 mV at fast), so this sizing was not
+       carried to the mismatch run.
+    #. Loads 12/1 um, pair 16/0.5 um, tail 16/1 um (the sizing in
+       ``circuits/``): 4.19 mV from the ``offset`` bench, 40 samples at
+       typical. A DC run of the same slice without the latch gives 4.0 mV over
+       30 samples, so the comparator core and not the latch sets the figure.
+    #. Loads 24/2 um, pair 24/0.5 um: 2.05 mV in the same DC run, with every
+       headroom margin above 67 mV, but the up-step delay at typical grew from
+       3.6 to 7.9 ns because node A then carries about 0.8 pF. Not taken.
+
+Delay at the slow corner (limit 1.5 ns)
+    #. First sizing: 2.3 to 3.0 ns up and 4.2 to 5.9 ns down at typical
+       (scratch runs).
+    #. The sizing in ``circuits/``: 3.2 to 3.8 ns up at the slow corner, and
+       the down step does not cross within the 4 ns window (``delay`` bench).
+    #. M6/M4 = 2 with M7 = M5: no gain (3.1 ns up, 5.9 ns down at typical),
+       because the wider M6 and M7 add as much capacitance to node B as they
+       add current.
+
+The delay is set by the integration of node B, C_B x dV / (Gm x Vod). The
+clamps leave dV near 0.35 V, and Gm/C_B is fixed by loads that are wide for
+headroom. Meeting both rows needs either clamps referenced 0.15 V from the
+trip level without leakage at the trip level, or a comparator that resets node
+B during the phase in which the input steps. Both change the architecture and
+go through design review first.
+
+Ramp latency
+    The ramp hits all 32 codes in order at typical, but each code appears
+    two samples later than the converter's latency alone gives, because a
+    comparator with about 1.7 mV of overdrive settles over more than one
+    period. Every comparator lags alike, so no code is lost. The plot
+    ``ramp_typical.png`` shows it.
+
+Trip points move with the bias code
+    The latch makes VLT from replicas fed by its own PMOS current sources,
+    because it has no bias input, so VLT does not follow the code while node
+    A and the follower do. With a gain near 15, the trip points sit 1 to 7 mV
+    off their taps at code 000 over the three corners, but about 12 mV high
+    at code 011 and 25 mV high at code 101 (scratch DC runs, typical). Every
+    slice moves alike, so DNL is untouched, but the 125 MS/s ramp at code 011
+    then misses code 31. A follower biased from a fixed source cut the code
+    011 shift to 6 to 8 mV, but added 0.25 mW that does not scale with the
+    code and would have cost the 3x power ratio, so it was not kept. The
+    cure is more gain in front of the latch or a trip level that sees the
+    bias; both belong with the delay work above.
+
+Latch replica power
+    The replica branches first drew about 7 uA in every slice at every code,
+    0.27 mW of power that does not scale with the code. Each branch now runs
+    near 1 uA, with device widths cut in proportion so that the densities, and
+    so the trip level, stay as they were.
+
+Register timing at the slow corner
+    D settles 328 ps after the clock edge at the slow corner, against the
+    0.3 ns of the timing budget (243 ps at typical). The flip-flop alone takes
+    about 250 ps from clock to Q there with 10 fF on D. D is read at the
+    falling edge, 2 ns later, so no row is affected; the budget line stays
+    open until a stronger flip-flop or a lighter load is chosen.
+
+Run times
+---------
+
+Measured on this machine, one ngspice thread each, schematic:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Time
+   * - ``ramp`` at typical
+     - 8 min 17 s
+   * - ``trip`` at typical
+     - 1 min 5 s
+   * - ``bias_settle`` at typical
+     - 12 s
+
+The first ramp used gear integration with reltol = 1e-4 and a 10 ps print
+step, which caps the time step in ngspice. It had not finished after 20
+minutes. A 40 ns piece took 215 s that way, 135 s with a 100 ps print step,
+68 s with the default reltol, and 45 s with trapezoidal integration and the
+KLU solver, which every whole-converter deck now uses.

@@ -137,7 +137,10 @@ Second review
        takes its trip points per code, and the calibration check runs once
        at a slow clock. The comparator is sized for the offset limit at
        every code.
-     - model bench (pending); offset at codes other than 000 (pending)
+     - ``offset_sigma_code101``, a row of the project's own (40 samples at
+       code 101); ``ramp125`` at code 011, whose miss shows the trip points
+       moving with the code (design notes); trip points per code in the model
+       bench (pending)
    * - S2
      - When no code passes, the machine locks 000 with failed set. The
        listed checks then compare code 000's ramp with itself and find no

@@ -16,7 +16,7 @@ sys.path.insert(0, str(ROOT / "scripts"))
 
 import ramp_codes  # noqa: E402
 
-VDD = 1.8
+VDD = 1.2
 PERIOD = 4e-9
 POINTS_PER_PERIOD = 40
 DATA_DELAY = 0.3e-9
