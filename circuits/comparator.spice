@@ -23,10 +23,10 @@ xm6 b a VSS VSS sg13_lv_nmos w=12u l=1u ng=6 as=2.88p ad=2.28p ps=18.8u pd=14.3u
 xmqb m VBIAS VDD VDD sg13_lv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmqp VSS VSS m VDD sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
-* clamps on b: the low one one NMOS threshold below m, the high one one threshold above a
+* clamps on b: the low one an NMOS threshold below m, the high one a threshold above n3
 * Both are off within 0.1 V of the trip level, so they leave the gain alone.
 xmcn VDD m b VSS sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmch b b a VSS sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmch b b n3 VSS sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * source follower into the latch, a quarter of the tail current
 xm8 OUT VBIAS VDD VDD sg13_lv_pmos w=5u l=1u ng=2 as=1.7p ad=0.95p ps=11.4u pd=5.76u

@@ -28,35 +28,43 @@ operating-point run of one slice with the bias ladder):
      - gm/I (1/V)
      - Role
    * - M5
-     - 16/1, 8 fingers
-     - 30.6
-     - 8.8
+     - 20/1, 10 fingers
+     - 36.3
+     - 9.0
      - tail, strong inversion so that it copies the bias string
    * - M1, M2
-     - 16/0.5, 8 fingers
-     - 15.3
-     - 14.6
+     - 20/0.5, 10 fingers
+     - 18.1
+     - 14.9
      - input pair, moderate inversion
    * - M3, M4
      - 12/1, 6 fingers
-     - 15.3
-     - 16.6
+     - 18.1
+     - 15.7
      - diode loads
    * - M6
      - 12/1, 6 fingers
-     - 15.5
-     - 16.5
+     - 18.4
+     - 15.6
      - gain stage, M6/M4 = 1
    * - M7
-     - 8/1, 4 fingers
-     - 15.5
-     - 8.8
+     - 10/1, 5 fingers
+     - 18.3
+     - 9.0
      - load of node B, M7/M5 = 1/2
    * - M8, M9
-     - 4/1 and 8/0.5
-     - 7.5
-     - 8.8 and 15.2
+     - 5/1 and 8/0.5
+     - 8.7
+     - 9.0 and 14.4
      - follower into the latch
+
+The bias string is set for 36, 21, 12.5, 7.4, 4.4 and 2.5 uA of tail current
+for codes 000 to 101 at typical (31, 18, 10.6, 6.1, 3.5 and 1.9 uA at slow;
+44, 26, 15, 9.2, 5.5 and 3.3 uA at fast). Code 000 was first set for 30 uA,
+but the power ratio came out at 2.81 against 3, because about 1 mW of the
+converter (clock driver, encoder, latch replicas, references) does not scale
+with the code. The tail was raised to 36 uA at code 000 and lowered to 2.5 uA
+at code 101, and M5 and the pair were widened to keep the headroom.
 
 The rule M6/M4 = 2 M7/M5 of the selectable-power comparator (reference paper,
 section II.3, equation 4) makes i6 equal i7 at balance whatever the code, so
@@ -64,9 +72,9 @@ the bias code moves the speed and not the trip point.
 
 Headroom set the loads. With the first loads (2/1 um) node A sat at 0.45 V, so
 the pair had 52 mV less than its saturation voltage at tap 1 at typical, and
-110 mV less at the fast corner. Loads of 12/1 um bring node A to 0.32 V. The
-tail was widened from 8 to 16 um for the same reason at tap 31, where the slow
-corner had only 28 mV over M5's saturation voltage. The margins after both
+110 mV less at the fast corner. Loads of 12/1 um bring node A to 0.33 V. The
+tail was widened from 8 to 20 um for the same reason at tap 31, where the slow
+corner had only 28 mV over M5's saturation voltage. The margins after these
 changes, from the same scratch run:
 
 .. list-table::
@@ -76,14 +84,14 @@ changes, from the same scratch run:
      - Pair at tap 1 (mV)
      - M5 at tap 31 (mV)
    * - typical
-     - 99
-     - 141
+     - 87
+     - 147
    * - slow (ss, 1.14 V, -40 C)
-     - 120
-     - 55
+     - 111
+     - 60
    * - fast (ff, 1.26 V, 85 C)
-     - 66
-     - 232
+     - 51
+     - 241
 
 Offset budget
 ~~~~~~~~~~~~~
@@ -98,37 +106,37 @@ PMOS threshold. The input-referred terms at the operating point above are:
      - Sigma (mV)
      - Working
    * - pair
-     - 1.1
-     - sqrt(2) x 2.2 / sqrt(8)
+     - 1.0
+     - sqrt(2) x 2.2 / sqrt(10)
    * - M3/M4
-     - 1.8
-     - sqrt(2) x 3.9 / sqrt(12) x gm3/gm1 (1.13)
+     - 1.7
+     - sqrt(2) x 3.9 / sqrt(12) x gm3/gm1 (1.05)
    * - M4/M6 mirror
-     - 1.8
+     - 1.7
      - 3.9 x sqrt(1/12 + 1/12) x gm4/gm1
    * - M5/M7 ratio
-     - 1.1
-     - 0.84 % of current at about 1.25 mV per %
+     - 1.0
+     - 0.78 % of current at about 1.25 mV per %
    * - latch, referred through the gain
      - 0.7
      - about 10 mV at the latch input over a gain near 15
    * - total
-     - 3.0
+     - 2.9
      -
 
-The hand estimate sits at the limit of 3 mV because the loads ended in
+The hand estimate sits just under the limit of 3 mV because the loads ended in
 moderate inversion (gm3/gm1 above 1) to meet the headroom at tap 1. The
 plan's four 1 mV terms need the loads in strong inversion, which with the
 kit's threshold and this input range leaves the pair without saturation
-margin at tap 1. The offset bench measured 4.19 mV (40 mismatch samples,
-typical, schematic), so the hand estimate misses some of the mirror and
-ratio error; the attempts below record what moved it.
+margin at tap 1. The offset bench measured OFFSET_FINAL (40 mismatch samples,
+typical, schematic), so the hand estimate misses part of the error; the
+attempts below record what moved it.
 
 Delay estimate
 ~~~~~~~~~~~~~~
 
 At 10 mV of overdrive the signal current into node B is gm2 x 10 mV x
-gm6/gm4, about 2.2 uA at typical, on about 22 fF. Node B must travel from its
+gm6/gm4, about 2.7 uA at typical, on about 22 fF. Node B must travel from its
 clamp (about 0.12 V below and 0.36 V above the trip level) to the trip level,
 so the delay is about 2 to 3.5 ns at typical and more at the slow corner,
 where the current is 15 % lower. Node A settles in about 1 ns. The delay row
@@ -165,7 +173,7 @@ Soft clamps on node B
     loaded node B so much that the gain fell below 3. A clamp that conducts
     20 uA at 0.15 V from the trip level must leak about 0.3 uA at the trip
     level even in weak inversion, which halves the gain. The clamps now sit
-    about one NMOS threshold away: an NMOS diode from B to A holds the high
+    about one NMOS threshold away: an NMOS diode from B to n3 holds the high
     side, and a follower from the reference m holds the low side. This
     shortens the travel but does not reach the 0.15 V of the plan.
 
@@ -181,9 +189,8 @@ Offset sigma (limit 3 mV)
     #. Loads 2/1 um, pair 24/0.5 um: the pair lost saturation at tap 1
        (-52 mV of margin at typical, -110 mV at fast), so this sizing was not
        carried to the mismatch run.
-    #. Loads 12/1 um, pair 16/0.5 um, tail 16/1 um (the sizing in
-       ``circuits/``): 4.19 mV from the ``offset`` bench, 40 samples at
-       typical. A DC run of the same slice without the latch gives 4.0 mV over
+    #. Loads 12/1 um, pair 16/0.5 um, tail 16/1 um at 30 uA: 4.19 mV from
+       the ``offset`` bench, 40 samples at typical. A DC run of the same slice without the latch gives 4.0 mV over
        30 samples, so the comparator core and not the latch sets the figure.
     #. Loads 24/2 um, pair 24/0.5 um: 2.05 mV in the same DC run, with every
        headroom margin above 67 mV, but the up-step delay at typical grew from
@@ -192,8 +199,11 @@ Offset sigma (limit 3 mV)
 Delay at the slow corner (limit 1.5 ns)
     #. First sizing: 2.3 to 3.0 ns up and 4.2 to 5.9 ns down at typical
        (scratch runs).
-    #. The sizing in ``circuits/``: 3.2 to 3.8 ns up at the slow corner, and
-       the down step does not cross within the 4 ns window (``delay`` bench).
+    #. Loads 12/1 um, tail 16/1 um at 30 uA: 3.2 to 3.8 ns up at the slow
+       corner, and the down step does not cross within the 4 ns window
+       (``delay`` bench). With the tail at 36 uA (the sizing in
+       ``circuits/``) the up step takes 3.0 to 3.5 ns and the down step still
+       does not cross.
     #. M6/M4 = 2 with M7 = M5: no gain (3.1 ns up, 5.9 ns down at typical),
        because the wider M6 and M7 add as much capacitance to node B as they
        add current.
@@ -224,6 +234,15 @@ Trip points move with the bias code
     code and would have cost the 3x power ratio, so it was not kept. The
     cure is more gain in front of the latch or a trip level that sees the
     bias; both belong with the delay work above.
+
+High clamp against node A stopped code 101
+    The high clamp of node B was first an NMOS diode from B to A. At code 101
+    node A sits near 0.2 V, so B could not rise above about 0.46 V and the
+    follower output stayed 60 mV under VLT: the comparator never tripped, and
+    the offset bench found no trip within 40 mV of the tap. The diode now
+    goes from B to n3, which rises when node A falls, so B can reach the trip
+    level at every code (the code 101 trip points sit about 24 mV high in a
+    scratch DC run at typical). The delay at code 000 barely moved.
 
 Latch replica power
     The replica branches first drew about 7 uA in every slice at every code,
