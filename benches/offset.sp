@@ -26,8 +26,8 @@ xbl vdd 0 vb0 vb1 vb2 vb3 vb4 vb5 bias_ladder
 xbm vdd 0 code0 code1 code2 vb0 vb1 vb2 vb3 vb4 vb5 vbias bias_mux
 xcdec vbias vdd cap_cmim w=50u l=50u
 
-* slow ramp across the tap, 0.5 mV a cycle from 40 mV below to 40 mV above, wide enough for the low codes
-vin vin_src 0 pwl(0 0.22 8n 0.22 648n 0.30)
+* slow ramp across the tap, 1 mV a cycle from 60 mV below to 60 mV above, wide enough for the low codes
+vin vin_src 0 pwl(0 0.20 8n 0.20 488n 0.32)
 rin vin_src vin 50
 
 xdut vdd 0 vin vbias taplo tap clkl clklb t tb slice
@@ -38,7 +38,7 @@ ctb tb 0 4f
 .save v(t) v(vin) v(tap) v(clk)
 
 .control
-tran 100p 648n
+tran 100p 488n
 
 * T rises about 0.5 ns after the edge that first samples VIN above the trip
 meas tran tflip when v(t)=0.6 rise=1 from=10n

@@ -62,7 +62,8 @@ First review
        trip points move apart.
      - costs margin
      - 50 mV of margin on VSD5 and on the pair's VSD at taps 1 and 31; the
-       pair's n-well is tied to its source.
+       pair's n-well is tied to its source. The first cut reaches 48 mV at
+       two of them (design notes).
      - ``trip`` prints both margins at every corner; crossing runs (pending)
    * - R7
      - At ss, -40 C, 1.14 V a transmission gate passing 0.46 to 0.66 V barely
