@@ -135,7 +135,7 @@ The hand estimate sits just under the limit of 3 mV because the loads ended in
 moderate inversion (gm3/gm1 above 1) to meet the headroom at tap 1. The
 plan's four 1 mV terms need the loads in strong inversion, which with the
 kit's threshold and this input range leaves the pair without saturation
-margin at tap 1. The offset bench measured OFFSET_FINAL (40 mismatch samples,
+margin at tap 1. The offset bench measured 3.92 mV (40 mismatch samples,
 typical, schematic), so the hand estimate misses part of the error; the
 attempts below record what moved it.
 
@@ -199,6 +199,10 @@ Offset sigma (limit 3 mV)
     #. Loads 12/1 um, pair 16/0.5 um, tail 16/1 um at 30 uA: 4.19 mV from
        the ``offset`` bench, 40 samples at typical. A DC run of the same slice without the latch gives 4.0 mV over
        30 samples, so the comparator core and not the latch sets the figure.
+    #. Loads 12/1 um, pair 20/0.5 um, tail 20/1 um (the sizing in
+       ``circuits/``): 3.87 mV at 36 uA and 3.92 mV at 40 uA of tail current
+       (``offset`` bench, 40 samples at typical). At code 101 the same bench
+       gives 7.37 mV, with the trip points 26 to 58 mV high.
     #. Loads 24/2 um, pair 24/0.5 um: 2.05 mV in the same DC run, with every
        headroom margin above 67 mV, but the up-step delay at typical grew from
        3.6 to 7.9 ns because node A then carries about 0.8 pF. Not taken.
@@ -267,19 +271,24 @@ Register timing at the slow corner
 Run times
 ---------
 
-Measured on this machine, one ngspice thread each, schematic:
+From the clean-clone sign-off run whose figures are in the README, one
+ngspice thread each, schematic. The whole run took 10 min 23 s on 8 cores.
 
 .. list-table::
    :header-rows: 1
 
    * - Run
      - Time
-   * - ``ramp`` at typical
-     - 8 min 17 s
-   * - ``trip`` at typical
-     - 1 min 5 s
-   * - ``bias_settle`` at typical
-     - 12 s
+   * - ``ramp125`` at typical
+     - 7 min 49 s
+   * - ``ramp`` at typical, slow and fast
+     - 6 min 17 s, 6 min 15 s, 6 min 2 s
+   * - ``power`` (codes 000 and 101)
+     - 4 min 18 s
+   * - ``power_sweep``, each code
+     - about 2 min 12 s
+   * - ``trip``
+     - about 1 min
 
 The first ramp used gear integration with reltol = 1e-4 and a 10 ps print
 step, which caps the time step in ngspice. It had not finished after 20

@@ -29,7 +29,40 @@ tail current follows the PMOS threshold across corners.
 
 ## Results
 
-RESULTS_TABLE
+All figures below come from one `signoff run signoff/cerise_flash.toml` in
+`.ci/run` on a clean clone, on the schematic (hand-written netlists with
+junction areas and estimated wire loads). Nothing is extracted yet, and the
+model rows have no model yet. The offset rows use the kit's mismatch models
+with fixed seeds.
+
+| Row | Limit | Figure | Corner | Status |
+|---|---|---|---|---|
+| Ramp, 250 MS/s, code 000: missing codes, reversals | 0, 0 | 0, 0 | typical | met |
+| Ramp, 250 MS/s, code 000: missing codes, reversals | 0, 0 | 0, 0 at all three | every corner | met on the schematic (row asks for extracted slices) |
+| Ramp, 125 MS/s, code 011: missing codes, reversals | 0, 0 | 2, 0 | typical | open |
+| Power, code 000, 250 MS/s | 5 mW | 3.64 mW | typical | met |
+| Power ratio, code 000 over code 101 | 3x | 3.14x | typical | met |
+| \|DNL\| from DC trip points | 0.5 LSB | 0.008, 0.021, 0.005 LSB | typical, slow, fast | met on the schematic |
+| \|INL\| from DC trip points (stretch) | 0.5 LSB | 0.043 LSB | typical | met |
+| Offset sigma, code 000, 40 samples | 3 mV | 3.92 mV | typical | open |
+| Offset sigma, code 101, 40 samples (own row) | 3 mV | 7.37 mV | typical | open |
+| Delay, 10 mV overdrive, code 000, taps 0.11 and 0.41 V | 1.5 ns | up 3.09 and 2.73 ns; down beyond the 4 ns window | slow | open |
+| VBIAS settling, 000 to 101 and back (own row) | 1 us | 0.51, 0.59, 0.44 us | typical, slow, fast | met |
+| ENOB, calibration, agreement, logic, flow | | not built yet | | open |
+
+Power per bias code at 250 MS/s, typical, full-scale sine (schematic, same run):
+
+| Code | 000 | 001 | 010 | 011 | 100 | 101 |
+|---|---|---|---|---|---|---|
+| Power (mW) | 3.64 | 2.44 | 1.90 | 1.53 | 1.30 | 1.16 |
+
+Headroom margins from the `trip` bench of the same run (over the saturation
+voltage, VIN on the tap): the tail at tap 31 has 132, 47 and 224 mV and the
+pair at tap 1 has 84, 109 and 48 mV at typical, slow and fast. The ramp's
+codes against the input are plotted in `doc/ramp_typical.png` (typical,
+schematic, the `ramp` run of the same sign-off run). What is not met, and why,
+stands in `signoff/pending` and `doc/design_notes.rst`.
+
 
 ## Set-up and use
 
