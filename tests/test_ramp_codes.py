@@ -2,8 +2,6 @@
 #
 # Every ramp file here is synthesised by the tests into a pytest temporary folder.
 
-import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -11,10 +9,10 @@ import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-SCRIPT = ROOT / "scripts" / "ramp_codes.py"
 sys.path.insert(0, str(ROOT / "scripts"))
 
 import ramp_codes  # noqa: E402
+from measure import figures, run_script  # noqa: E402
 
 VDD = 1.2
 PERIOD = 4e-9
@@ -76,21 +74,6 @@ def write_ramp(path, table):
     return path
 
 
-def run_script(*args, env_extra=None):
-    env = dict(os.environ)
-    env.pop("SIGNOFF_DIR", None)
-    env.pop("SIGNOFF_VDD", None)
-    env.update(env_extra or {})
-    return subprocess.run([sys.executable, str(SCRIPT), *map(str, args)],
-                          capture_output=True, text=True, env=env)
-
-
-def figures(stdout):
-    result = {}
-    for line in stdout.splitlines():
-        name, _, value = line.partition(" = ")
-        result[name] = int(value)
-    return result
 
 
 def assert_fails(result):
@@ -102,7 +85,7 @@ def assert_fails(result):
 
 def test_clean_ramp_by_command(tmp_path):
     ramp = write_ramp(tmp_path / "ramp.txt", synthesise(LATENCY + ASCENDING))
-    result = run_script(env_extra={"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": str(VDD)})
+    result = run_script("ramp_codes.py", env_extra={"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": str(VDD)})
     print(result.stdout, result.stderr)
     assert result.returncode == 0
     assert figures(result.stdout) == {"missing_codes": 0, "reversals": 0}
@@ -140,7 +123,7 @@ def test_one_reversal(tmp_path):
     sequence = list(ASCENDING)
     sequence[41] = sequence[40] - 1
     path = write_ramp(tmp_path / "ramp.txt", synthesise(LATENCY + sequence))
-    result = run_script(path, "--vdd", VDD, "--codes-out", tmp_path / "codes.txt")
+    result = run_script("ramp_codes.py", path, "--vdd", VDD, "--codes-out", tmp_path / "codes.txt")
     print(result.stdout)
     assert result.returncode == 0
     assert figures(result.stdout) == {"missing_codes": 0, "reversals": 1}
@@ -183,7 +166,7 @@ def test_skip_drops_latency(tmp_path):
 def test_missing_file_fails(tmp_path):
     with pytest.raises(ramp_codes.MeasurementError):
         ramp_codes.parse_ramp(tmp_path / "absent.txt")
-    assert_fails(run_script(tmp_path / "absent.txt", "--vdd", VDD))
+    assert_fails(run_script("ramp_codes.py", tmp_path / "absent.txt", "--vdd", VDD))
 
 
 def test_short_line_fails(tmp_path):
@@ -193,7 +176,7 @@ def test_short_line_fails(tmp_path):
     path.write_text("\n".join(lines) + "\n")
     with pytest.raises(ramp_codes.MeasurementError, match="12"):
         ramp_codes.parse_ramp(path)
-    assert_fails(run_script(path, "--vdd", VDD))
+    assert_fails(run_script("ramp_codes.py", path, "--vdd", VDD))
 
 
 def test_nan_fails(tmp_path):
@@ -205,7 +188,7 @@ def test_nan_fails(tmp_path):
     path.write_text("\n".join(lines) + "\n")
     with pytest.raises(ramp_codes.MeasurementError, match="NaN"):
         ramp_codes.parse_ramp(path)
-    assert_fails(run_script(path, "--vdd", VDD))
+    assert_fails(run_script("ramp_codes.py", path, "--vdd", VDD))
 
 
 def test_undecided_bit_fails(tmp_path):
@@ -217,7 +200,7 @@ def test_undecided_bit_fails(tmp_path):
     path = write_ramp(tmp_path / "ramp.txt", table)
     with pytest.raises(ramp_codes.MeasurementError, match="D bit undecided"):
         ramp_codes.measure(path, VDD, skip=2, samples=96)
-    result = run_script(path, "--vdd", VDD)
+    result = run_script("ramp_codes.py", path, "--vdd", VDD)
     assert_fails(result)
     assert "D bit undecided" in result.stderr
 
@@ -226,9 +209,9 @@ def test_too_few_samples_fails(tmp_path):
     path = write_ramp(tmp_path / "ramp.txt", synthesise(LATENCY + ASCENDING[:90]))
     with pytest.raises(ramp_codes.MeasurementError, match="too few"):
         ramp_codes.measure(path, VDD, skip=2, samples=96)
-    assert_fails(run_script(path, "--vdd", VDD, "--codes-out", tmp_path / "codes.txt"))
+    assert_fails(run_script("ramp_codes.py", path, "--vdd", VDD, "--codes-out", tmp_path / "codes.txt"))
 
 
 def test_supply_required(tmp_path):
     path = write_ramp(tmp_path / "ramp.txt", synthesise(LATENCY + ASCENDING))
-    assert_fails(run_script(path, "--codes-out", tmp_path / "codes.txt"))
+    assert_fails(run_script("ramp_codes.py", path, "--codes-out", tmp_path / "codes.txt"))

@@ -2,8 +2,6 @@
 #
 # Every trip file here is written by the tests into a pytest temporary folder.
 
-import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -11,10 +9,10 @@ import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-SCRIPT = ROOT / "scripts" / "trip_linearity.py"
 sys.path.insert(0, str(ROOT / "scripts"))
 
 import trip_linearity  # noqa: E402
+from measure import figures, run_script  # noqa: E402
 
 SLICE_NUMBERS = np.arange(1, 32)
 IDEAL = 0.11 + 0.01 * (SLICE_NUMBERS - 1)
@@ -28,26 +26,12 @@ def write_trips(path, trips, order=None):
     return path
 
 
-def run_script(*args, env_extra=None):
-    env = dict(os.environ)
-    env.pop("SIGNOFF_DIR", None)
-    env.update(env_extra or {})
-    return subprocess.run([sys.executable, str(SCRIPT), *map(str, args)],
-                          capture_output=True, text=True, env=env)
-
-
-def figures(stdout):
-    result = {}
-    for line in stdout.splitlines():
-        name, _, value = line.partition(" = ")
-        result[name] = float(value)
-    return result
 
 
 def assert_fails(path):
     with pytest.raises(trip_linearity.MeasurementError):
         trip_linearity.parse_trips(path)
-    result = run_script(path)
+    result = run_script("trip_linearity.py", path)
     print(f"exit {result.returncode}: {result.stderr.strip()}")
     assert result.returncode != 0
     assert "=" not in result.stdout
@@ -56,7 +40,7 @@ def assert_fails(path):
 
 def test_ideal_trips(tmp_path):
     write_trips(tmp_path / "trips.txt", IDEAL, order=SLICE_NUMBERS[::-1])
-    result = run_script(env_extra={"SIGNOFF_DIR": str(tmp_path)})
+    result = run_script("trip_linearity.py", env_extra={"SIGNOFF_DIR": str(tmp_path)})
     print(result.stdout)
     assert result.returncode == 0
     values = figures(result.stdout)
@@ -110,7 +94,7 @@ def test_end_trip_moved_changes_lsb():
 def test_bow_gives_known_inl(tmp_path):
     bow = 0.004 * np.sin(np.pi * (SLICE_NUMBERS - 1) / 30)
     write_trips(tmp_path / "trips.txt", IDEAL + bow)
-    result = run_script(tmp_path / "trips.txt")
+    result = run_script("trip_linearity.py", tmp_path / "trips.txt")
     print(result.stdout)
     values = figures(result.stdout)
     assert values["inl_lsb"] == pytest.approx(0.4, abs=1e-5)
@@ -154,7 +138,7 @@ def test_non_monotonic_allowed():
 @pytest.mark.parametrize("shift", [0.0035, -0.0021])
 def test_offset_sign(tmp_path, shift):
     write_trips(tmp_path / "trips.txt", IDEAL + shift)
-    result = run_script(tmp_path / "trips.txt")
+    result = run_script("trip_linearity.py", tmp_path / "trips.txt")
     values = figures(result.stdout)
     print(shift, values["offset_mv"])
     assert values["offset_mv"] == pytest.approx(shift * 1e3, abs=1e-6)
@@ -163,7 +147,7 @@ def test_offset_sign(tmp_path, shift):
 
 def test_offset_uses_references(tmp_path):
     write_trips(tmp_path / "trips.txt", IDEAL)
-    result = run_script(tmp_path / "trips.txt", "--vrefn", "0.095", "--lsb-ideal", "0.012")
+    result = run_script("trip_linearity.py", tmp_path / "trips.txt", "--vrefn", "0.095", "--lsb-ideal", "0.012")
     values = figures(result.stdout)
     assert values["offset_mv"] == pytest.approx((0.11 - 0.107) * 1e3, abs=1e-6)
 
