@@ -3,7 +3,7 @@
 .subckt latch VDD VSS IN CLKL CLKLB T TB
 
 * trip level: nb copies node a at balance, vlt the follower above it
-* Densities match M4 and M9 at code 000 and typical, so the systematic offset stays within 6 mV.
+* Densities match M4 and M9 at code 000 and typical, so the systematic offset stays within 10 mV there.
 * Both branches run near 1 uA because their power does not scale with the bias code.
 xmv1 nb VSS VDD VDD sg13_lv_pmos w=0.15u l=4u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xmv2 nb nb VSS VSS sg13_lv_nmos w=0.8u l=1u as=0.272p ad=0.272p ps=2.28u pd=2.28u

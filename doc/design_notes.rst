@@ -172,7 +172,8 @@ Trip level against the follower
     above the follower output at balance and moved the trip points by 12 to
     30 mV across the corners. Node B balances near node A, so VLT is now an
     NMOS diode at the density of M4 with a follower replica at the density of
-    M9. The systematic offset is now within 6 mV at all three corners.
+    M9. The systematic offset at code 000 was then within 6 mV at all three
+    corners, and is within 10 mV with the 40 uA tail (scratch DC runs).
 
 Soft clamps on node B
     The first clamps, weak devices biased from a PMOS-diode reference, either
