@@ -19,7 +19,7 @@ ramp: netlist
 	$(SIGNOFF) sim signoff/cerise_flash.toml ramp --corner typical
 	@echo "codes, one per sample:"
 	@tr '\n' ' ' < $(RAMP_RUN)/codes.txt; echo
-	$(PYTHON) scripts/plot_ramp.py $(RAMP_RUN)/codes.txt --start 0.1016667 --out build/ramp_typical.png
+	$(PYTHON) scripts/plot_ramp.py $(RAMP_RUN)/codes.txt --out build/ramp_typical.png
 
 # tests: measurement scripts, then every sign-off configuration
 test: netlist pytest signoff pending

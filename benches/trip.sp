@@ -14,12 +14,14 @@ rrn vrefn_src vrefn 10
 vsrc vin_src 0 0.26
 rin vin_src vin 50
 vclk clk 0 0
-.option rshunt=1e12
 vc0 code0 0 0
 vc1 code1 0 0
 vc2 code2 0 0
 
 xadc vdd 0 vin vrefp vrefn clk code0 code1 code2 d0 d1 d2 d3 d4 cerise_flash
+
+* the encoder's bit lines float with the clock held, so give them a DC path
+.option rshunt=1e12
 
 .control
 * headroom of the tail and the pair at taps 1 and 31, VIN on the tap

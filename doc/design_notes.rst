@@ -60,7 +60,8 @@ operating-point run of one slice with the bias ladder):
 
 The bias string is set for 40, 21, 12.5, 7.4, 4.4 and 2.5 uA of tail current
 for codes 000 to 101 at typical (35, 18, 10.6, 6.1, 3.5 and 1.9 uA at slow;
-48, 26, 15, 9.2, 5.5 and 3.3 uA at fast). The table above was taken at the
+48, 26, 15, 9.2, 5.5 and 3.3 uA at fast), from a scratch DC run of the bias
+ladder with one M5 copy on each tap (schematic). The table above was taken at the
 earlier 36 uA setting of code 000. Code 000 was first set for 30 uA, but the
 power ratio came out at 2.81 against 3, because about 1 mW of the converter
 (clock driver, encoder, latch replicas, references) does not scale with the
@@ -77,7 +78,8 @@ the pair had 52 mV less than its saturation voltage at tap 1 at typical, and
 110 mV less at the fast corner. Loads of 12/1 um bring node A to 0.33 V. The
 tail was widened from 8 to 20 um for the same reason at tap 31, where the slow
 corner had only 28 mV over M5's saturation voltage. The margins after these
-changes, from the same scratch run:
+changes, from a scratch operating-point run of one slice at 40 uA (schematic;
+the ``trip`` bench of the sign-off run gives the same margins within 1 mV):
 
 .. list-table::
    :header-rows: 1
@@ -264,10 +266,26 @@ Latch replica power
 
 Register timing at the slow corner
     D settles 328 ps after the clock edge at the slow corner, against the
-    0.3 ns of the timing budget (243 ps at typical). The flip-flop alone takes
+    0.3 ns of the timing budget (243 ps at typical), in a standalone
+    testbench of the encoder and clock driver with 31 latch gate loads
+    (plain ngspice, schematic). The flip-flop alone takes
     about 250 ps from clock to Q there with 10 fF on D. D is read at the
     falling edge, 2 ns later, so no row is affected; the budget line stays
     open until a stronger flip-flop or a lighter load is chosen.
+
+Bench failures
+    Several benches failed before they measured anything, each for a reason
+    of its own. The trip deck looped over slices with ``$k`` inside node
+    names, which ngspice reads as a variable named ``k.xlat``, so its 31
+    measures are written out one per line. The power deck lost the code 000
+    figure when ``reset`` started a new plot, so the figure is kept in a
+    control variable. The delay deck's measures of a step that never crosses
+    are now listed in ``may_fail``, because the deck reports the window
+    instead. The offset ramp first spanned 12 mV, then 40 mV, and found no
+    trip at code 101, whose trip points sit up to 58 mV high, so it now spans
+    60 mV at 1 mV a cycle. The encoder first included the standard-cell
+    library itself, which the sign-off set-up refuses, and the clock lines
+    carried their wire load twice, in the clock driver and in the top level.
 
 Run times
 ---------

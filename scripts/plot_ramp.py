@@ -59,7 +59,9 @@ def main(argv=None):
     run_dir = os.environ.get("SIGNOFF_DIR") or "."
     parser = argparse.ArgumentParser(description="Plot the ramp codes against the input.")
     parser.add_argument("codes", nargs="?", help="code list (default $SIGNOFF_DIR/codes.txt)")
-    parser.add_argument("--start", type=float, default=0.10, help="input of sample 0 in volts")
+    # the ramp benches hold each sample at the middle of its 0.32/96 V step
+    parser.add_argument("--start", type=float, default=0.10 + 0.5 * 0.32 / 96,
+                        help="input of sample 0 in volts")
     parser.add_argument("--step", type=float, default=0.32 / 96, help="input step per sample in volts")
     parser.add_argument("--count", type=int, default=96, help="number of samples")
     parser.add_argument("--out", help="PNG file (default ramp.png in $SIGNOFF_DIR)")
