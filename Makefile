@@ -2,17 +2,34 @@
 
 SIGNOFF ?= signoff
 PYTHON ?= python3
+KLAYOUT ?= klayout
+PDK_ROOT ?= /opt/pdk
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RAMP_RUN := build/signoff/cerise_flash.sim.ramp/spec/ramp/typical
+SLICE_GDS := build/slice/slice.gds
+CROSSING_BENCHES := delay trip bias_settle ramp
 
-.PHONY: all netlist ramp test pytest signoff pending clean
+.PHONY: all netlist layout layout-plot rules ramp test pytest signoff pending crossings clean
 
-all: netlist
+all: netlist layout
 
 # regenerate the typed-out netlist and bench inputs
 netlist:
 	$(PYTHON) circuits/gen_cerise_flash.py
 	$(PYTHON) benches/gen_ramp_inputs.py
+
+# draw the slice from the sizes in circuits/
+layout:
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r layout/slice.py
+
+# the committed picture of the slice
+layout-plot: layout
+	$(PYTHON) layout/plot_slice.py $(SLICE_GDS) --png doc/slice_layout.png
+
+# the project's own checks of LU.b and the wide-metal spacing on the slice
+rules: layout
+	$(PYTHON) layout/check_lub.py $(SLICE_GDS)
+	$(PYTHON) layout/check_wide_space.py $(SLICE_GDS)
 
 # main job: the 96-sample ramp at typical, its codes and a plot
 ramp: netlist
@@ -21,13 +38,13 @@ ramp: netlist
 	@tr '\n' ' ' < $(RAMP_RUN)/codes.txt; echo
 	$(PYTHON) scripts/plot_ramp.py $(RAMP_RUN)/codes.txt --out build/ramp_typical.png
 
-# tests: measurement scripts, then every sign-off configuration
-test: netlist pytest signoff pending
+# tests: measurement and rule scripts, then every sign-off configuration
+test: netlist pytest rules signoff pending
 
 pytest:
 	$(PYTHON) -m pytest -v tests
 
-signoff:
+signoff: layout
 	@for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  $(SIGNOFF) run $$config || exit 1; \
@@ -36,6 +53,15 @@ signoff:
 pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
+
+# shortest benches at the crossings of the ranges, outside CI; logs in build/crossings
+crossings: netlist
+	@mkdir -p build/crossings
+	@for bench in $(CROSSING_BENCHES); do \
+	  echo "crossings: $$bench"; \
+	  $(SIGNOFF) sim crossings/crossings.toml $$bench > build/crossings/$$bench.log 2>&1; \
+	  grep '^row ' build/crossings/$$bench.log || { tail -n 5 build/crossings/$$bench.log; exit 1; }; \
+	done
 
 clean:
 	rm -rf build

@@ -26,37 +26,37 @@ xcdec vbias vdd cap_cmim w=50u l=50u
 cwire vbias 0 100f
 
 * load VBIAS with every comparator of the converter
-xcmp1 vdd 0 in in vbias out1 comparator
-xcmp2 vdd 0 in in vbias out2 comparator
-xcmp3 vdd 0 in in vbias out3 comparator
-xcmp4 vdd 0 in in vbias out4 comparator
-xcmp5 vdd 0 in in vbias out5 comparator
-xcmp6 vdd 0 in in vbias out6 comparator
-xcmp7 vdd 0 in in vbias out7 comparator
-xcmp8 vdd 0 in in vbias out8 comparator
-xcmp9 vdd 0 in in vbias out9 comparator
-xcmp10 vdd 0 in in vbias out10 comparator
-xcmp11 vdd 0 in in vbias out11 comparator
-xcmp12 vdd 0 in in vbias out12 comparator
-xcmp13 vdd 0 in in vbias out13 comparator
-xcmp14 vdd 0 in in vbias out14 comparator
-xcmp15 vdd 0 in in vbias out15 comparator
-xcmp16 vdd 0 in in vbias out16 comparator
-xcmp17 vdd 0 in in vbias out17 comparator
-xcmp18 vdd 0 in in vbias out18 comparator
-xcmp19 vdd 0 in in vbias out19 comparator
-xcmp20 vdd 0 in in vbias out20 comparator
-xcmp21 vdd 0 in in vbias out21 comparator
-xcmp22 vdd 0 in in vbias out22 comparator
-xcmp23 vdd 0 in in vbias out23 comparator
-xcmp24 vdd 0 in in vbias out24 comparator
-xcmp25 vdd 0 in in vbias out25 comparator
-xcmp26 vdd 0 in in vbias out26 comparator
-xcmp27 vdd 0 in in vbias out27 comparator
-xcmp28 vdd 0 in in vbias out28 comparator
-xcmp29 vdd 0 in in vbias out29 comparator
-xcmp30 vdd 0 in in vbias out30 comparator
-xcmp31 vdd 0 in in vbias out31 comparator
+xcmp1 vdd 0 in in vbias 0 out1 ref1 comparator
+xcmp2 vdd 0 in in vbias 0 out2 ref2 comparator
+xcmp3 vdd 0 in in vbias 0 out3 ref3 comparator
+xcmp4 vdd 0 in in vbias 0 out4 ref4 comparator
+xcmp5 vdd 0 in in vbias 0 out5 ref5 comparator
+xcmp6 vdd 0 in in vbias 0 out6 ref6 comparator
+xcmp7 vdd 0 in in vbias 0 out7 ref7 comparator
+xcmp8 vdd 0 in in vbias 0 out8 ref8 comparator
+xcmp9 vdd 0 in in vbias 0 out9 ref9 comparator
+xcmp10 vdd 0 in in vbias 0 out10 ref10 comparator
+xcmp11 vdd 0 in in vbias 0 out11 ref11 comparator
+xcmp12 vdd 0 in in vbias 0 out12 ref12 comparator
+xcmp13 vdd 0 in in vbias 0 out13 ref13 comparator
+xcmp14 vdd 0 in in vbias 0 out14 ref14 comparator
+xcmp15 vdd 0 in in vbias 0 out15 ref15 comparator
+xcmp16 vdd 0 in in vbias 0 out16 ref16 comparator
+xcmp17 vdd 0 in in vbias 0 out17 ref17 comparator
+xcmp18 vdd 0 in in vbias 0 out18 ref18 comparator
+xcmp19 vdd 0 in in vbias 0 out19 ref19 comparator
+xcmp20 vdd 0 in in vbias 0 out20 ref20 comparator
+xcmp21 vdd 0 in in vbias 0 out21 ref21 comparator
+xcmp22 vdd 0 in in vbias 0 out22 ref22 comparator
+xcmp23 vdd 0 in in vbias 0 out23 ref23 comparator
+xcmp24 vdd 0 in in vbias 0 out24 ref24 comparator
+xcmp25 vdd 0 in in vbias 0 out25 ref25 comparator
+xcmp26 vdd 0 in in vbias 0 out26 ref26 comparator
+xcmp27 vdd 0 in in vbias 0 out27 ref27 comparator
+xcmp28 vdd 0 in in vbias 0 out28 ref28 comparator
+xcmp29 vdd 0 in in vbias 0 out29 ref29 comparator
+xcmp30 vdd 0 in in vbias 0 out30 ref30 comparator
+xcmp31 vdd 0 in in vbias 0 out31 ref31 comparator
 
 .save v(vbias)
 

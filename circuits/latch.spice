@@ -1,22 +1,13 @@
 * cerise-flash latch
 
-.subckt latch VDD VSS IN CLKL CLKLB T TB
-
-* trip level: nb copies node a at balance, vlt the follower above it
-* Densities match M4 and M9 at code 000 and typical, so the systematic offset stays within 10 mV there.
-* Both branches run near 1 uA because their power does not scale with the bias code.
-xmv1 nb VSS VDD VDD sg13_lv_pmos w=0.15u l=4u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xmv2 nb nb VSS VSS sg13_lv_nmos w=0.8u l=1u as=0.272p ad=0.272p ps=2.28u pd=2.28u
-xmv3 vlt VSS VDD VDD sg13_lv_pmos w=0.15u l=4u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xmv4 VSS nb vlt VDD sg13_lv_pmos w=0.8u l=0.5u as=0.272p ad=0.272p ps=2.28u pd=2.28u
-
-* decoupling on vlt against kickback from the first stage
-xmc VSS vlt VSS VSS sg13_lv_nmos w=4u l=2u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+.subckt latch VDD VSS IN REF CLKL CLKLB T TB
 
 * first stage, precharged high while CLKL is low; small tail for a longer integration
+* The input pair is 2 um2 each for about 4 mV of latch offset, which the
+* comparator's gain of about 4 at the strobe divides down to 1 mV.
 xmt1 t1 CLKL VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmi1 dn IN t1 VSS sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u
-xmi2 dp vlt t1 VSS sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u
+xmi1 dn IN t1 VSS sg13_lv_nmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+xmi2 dp REF t1 VSS sg13_lv_nmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 xmr1 dn CLKL VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmr2 dp CLKL VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 

@@ -7,106 +7,106 @@ cause and fix. Figures marked *schematic* come from ngspice runs of the
 hand-written netlists with junction areas and estimated wire loads. No layout
 is drawn yet, so nothing here is extracted.
 
-Comparator sizing
------------------
+Comparator
+----------
 
-The comparator of each slice is a PMOS pair (M1 on the tap, M2 on VIN) with
-NMOS diode loads M3 and M4, a common-source stage M6 that mirrors M4 into node
-B against M7, a copy of the tail M5, and a PMOS source follower M9 biased by
-M8. The latch compares the follower output with a trip level VLT that it makes
-itself from replicas of node A and of the follower.
+Each slice compares VIN with its tap in a PMOS pair (M1 on the tap, M2 on
+VIN) with NMOS diode loads M3 and M4. M6 mirrors M4 into node B against M7, a
+half copy of the tail M5, so M6/M4 = 2 M7/M5 and i6 equals i7 at balance
+whatever the bias code (reference paper, section II.3, equation 4). A PMOS
+follower M9 on M8 buffers B into the latch as OUT. The latch compares OUT with
+REF, the same follower (M9R on M8R) on node A, because B balances at A's
+voltage. REF therefore follows the code, the corner and the temperature, which
+the fixed replicas of the first cut did not.
 
-Operating point at code 000, typical corner, VIN on tap 1 (schematic, scratch
-operating-point run of one slice with the bias ladder):
+A cascode MC with its gate on the tap sits between M7 and B. It holds the
+drain of M7 within about 25 mV of the tail node s, so M7 copies M5 at nearly
+the same drain voltage at every tap. Without it the mean trip point sat 4 mV
+from its tap at mid-range and moved with the tap (scratch DC runs, typical).
 
-.. list-table::
-   :header-rows: 1
+Every cycle the comparator is reset. While EQ is high, ME1 shorts A to n3 and
+ME2 shorts B to A, so a decision starts from the balance point and remembers
+nothing of the previous sample. Half-size dummies on the local complement EQB
+take back the charge that the switches release. EQ comes from the clock driver
+and trails CLK, rising about twelve gate delays after the rising edge (after
+the latch pulse) and falling about six after the falling edge, once a bench
+input that changes at the falling edge has settled. The latch clock CLKL is a
+pulse of about five gate delays from the rising edge, so the latches decide
+and precharge while EQ still holds the comparators. A comparator therefore
+tracks its input from about 0.3 ns after the falling edge (0.42 ns at the slow
+corner) until the next rising edge.
 
-   * - Device
-     - W/L (um)
-     - Current (uA)
-     - gm/I (1/V)
-     - Role
-   * - M5
-     - 20/1, 10 fingers
-     - 36.3
-     - 9.0
-     - tail, strong inversion so that it copies the bias string
-   * - M1, M2
-     - 20/0.5, 10 fingers
-     - 18.1
-     - 14.9
-     - input pair, moderate inversion
-   * - M3, M4
-     - 12/1, 6 fingers
-     - 18.1
-     - 15.7
-     - diode loads
-   * - M6
-     - 12/1, 6 fingers
-     - 18.4
-     - 15.6
-     - gain stage, M6/M4 = 1
-   * - M7
-     - 10/1, 5 fingers
-     - 18.3
-     - 9.0
-     - load of node B, M7/M5 = 1/2
-   * - M8, M9
-     - 5/1 and 8/0.5
-     - 8.7
-     - 9.0 and 14.4
-     - follower into the latch
-
-The bias string is set for 40, 21, 12.5, 7.4, 4.4 and 2.5 uA of tail current
-for codes 000 to 101 at typical (35, 18, 10.6, 6.1, 3.5 and 1.9 uA at slow;
-48, 26, 15, 9.2, 5.5 and 3.3 uA at fast), from a scratch DC run of the bias
-ladder with one M5 copy on each tap (schematic). The table above was taken at the
-earlier 36 uA setting of code 000. Code 000 was first set for 30 uA, but the
-power ratio came out at 2.81 against 3, because about 1 mW of the converter
-(clock driver, encoder, latch replicas, references) does not scale with the
-code. The tail was raised to 36 uA at code 000 and lowered to 2.5 uA at code
-101, with M5 and the pair widened to keep the headroom, which gave 2.92 once
-code 101 converted (see the clamp note below). Code 000 now runs at 40 uA.
-
-The rule M6/M4 = 2 M7/M5 of the selectable-power comparator (reference paper,
-section II.3, equation 4) makes i6 equal i7 at balance whatever the code, so
-the bias code moves the speed and not the trip point.
-
-Headroom set the loads. With the first loads (2/1 um) node A sat at 0.45 V, so
-the pair had 52 mV less than its saturation voltage at tap 1 at typical, and
-110 mV less at the fast corner. Loads of 12/1 um bring node A to 0.33 V. The
-tail was widened from 8 to 20 um for the same reason at tap 31, where the slow
-corner had only 28 mV over M5's saturation voltage. The margins after these
-changes, from a scratch operating-point run of one slice at 40 uA (schematic;
-the ``trip`` bench of the sign-off run gives the same margins within 1 mV):
+Operating point at code 000 with VIN on a mid-range tap (schematic, scratch
+operating-point runs of one comparator with the bias ladder):
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Pair at tap 1 (mV)
-     - M5 at tap 31 (mV)
+     - Tail (uA)
+     - gm1 (mS)
+     - gm4 (mS)
+     - Node A (V)
    * - typical
-     - 84
-     - 133
-   * - slow (ss, 1.14 V, -40 C)
-     - 109
+     - 56
+     - 0.46
+     - 0.40
+     - 0.342
+   * - slow
      - 48
-   * - fast (ff, 1.26 V, 85 C)
-     - 48
-     - 225
+     - 0.49
+     - 0.44
+     - 0.407
+   * - fast
+     - 68
+     - 0.47
+     - 0.38
+     - 0.289
 
-The 40 uA of code 000 leaves 48 mV at two places where the plan asks for 50
-mV. The power ratio is a limit and the 50 mV is a design margin, so the
-current stays; a wider M5 (with its copy in the bias string) and a wider pair
-would win the 2 mV back.
+Delay, offset and power at the slow corner
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Offset budget
-~~~~~~~~~~~~~
+The three comparator rows pull on the same two devices, the loads M4 and M6.
+Offset wants them large, because the trip compares i4 with M7's copy of the
+tail. M4/M6 mismatch reaches the input as 2 gm4/gm1 times their threshold
+difference, and with the kit's 3.9 mV um for NMOS that is 2 x 0.9 x 3.9 x
+sqrt(2/A) mV for loads of A um2 at the slow corner. Delay wants node A fast,
+and its time constant is C_A/gm4 with about 18 fF per um2 of M4 and M6 gate
+area. For a fixed current the product of the two is
 
-The kit's mismatch cards give 3.9 mV um for the NMOS and 2.2 mV um for the
-PMOS threshold. The input-referred terms at the operating point above are:
+    tau_A x sigma_46 = 2 Avt x 18 fF x sqrt(2 A) / gm1
+
+so a larger load area costs more time than it buys matching, and only gm1
+(the current) moves both together.
+
+A comparator without reset must also recover from the 90 mV pre-state. Node A
+must cross its balance level, which takes about ln(10) tau_A, and then B must
+travel from wherever it rested to its trip level on the signal current. The
+first cut shows both at the slow corner: tau_A was about 0.57 ns (C_A near
+256 fF, gm4 0.45 mS), so A crossed balance about 1.5 ns after the step, and
+B then travelled 0.31 V up and 0.59 V down at 0.13 V/ns. Even with B held
+within 0.15 V of balance, its travel takes C_B x 0.15 V / 3.3 uA, about 1 ns
+with C_B near 25 fF, on top of A's 1.3 ns. Meeting 1.5 ns that way needs
+tau_A near 0.3 ns, and with the M4/M6 term held to 2 mV the product above
+needs gm1 near 1 mS per side at slow, about 75 uA of tail per slice. That is
+7 mW at code 000 against the 5 mW limit, so no sizing of the continuous
+comparator meets delay, offset and power together.
+
+With the reset the pre-state is gone. A starts at balance when EQ falls, and B
+starts at A, so the delay is the release time plus the time that B needs to
+move OUT 1 mV past REF, and node A only needs to develop the overdrive's share
+before the strobe. The delay then no longer constrains tau_A directly. The
+gain from the input to OUT at the strobe does:
+
+    G = (gm1/2) (gm6/gm4) [T - tau_A (1 - exp(-T/tau_A))] / C_B x (follower gain)
+
+with T about 1.6 ns of tracking. With tau_A near 0.9 ns and C_B near 40 fF,
+G is about 4. The latch's own offset (about 3.9 mV for its 4u/0.5u input pair)
+and the followers' (2.2 mV) divide by G. The reset adds one term that the
+continuous comparator did not have. A and n3 start each decision from their
+average, so M3/M4 mismatch leaves A off its own balance by half their
+threshold difference, and B integrates that while A settles. The terms at
+typical are:
 
 .. list-table::
    :header-rows: 1
@@ -115,42 +115,38 @@ PMOS threshold. The input-referred terms at the operating point above are:
      - Sigma (mV)
      - Working
    * - pair
-     - 1.0
-     - sqrt(2) x 2.2 / sqrt(10)
-   * - M3/M4
-     - 1.7
-     - sqrt(2) x 3.9 / sqrt(12) x gm3/gm1 (1.05)
-   * - M4/M6 mirror
-     - 1.7
-     - 3.9 x sqrt(1/12 + 1/12) x gm4/gm1
+     - 0.5
+     - 2.2 x sqrt(2/20)
+   * - M4/M6
+     - 2.2
+     - 2 x 0.86 x 3.9 x sqrt(2/19.2)
    * - M5/M7 ratio
-     - 1.0
-     - 0.78 % of current at about 1.25 mV per %
-   * - latch, referred through the gain
+     - 0.6
+     - 0.5 % of current at 2 nVt per unit
+   * - M3/M4 released from their average
      - 0.7
-     - about 10 mV at the latch input over a gain near 15
+     - about 0.5 x 3.9 x sqrt(2/19.2)
+   * - latch and followers over G = 4
+     - 1.1
+     - sqrt(3.9^2 + 2.2^2) / 4
    * - total
-     - 2.9
+     - 2.6
      -
 
-The hand estimate sits just under the limit of 3 mV because the loads ended in
-moderate inversion (gm3/gm1 above 1) to meet the headroom at tap 1. The
-plan's four 1 mV terms need the loads in strong inversion, which with the
-kit's threshold and this input range leaves the pair without saturation
-margin at tap 1. The offset bench measured 3.92 mV (40 mismatch samples,
-typical, schematic), so the hand estimate misses part of the error; the
-attempts below record what moved it.
+Power sets the current. Code 000 runs 56 uA of tail, 28 uA in M7 and 7 uA in
+each follower, 98 uA a slice or 3.65 mW for 31 slices, and about 1 mW more
+does not scale with the code, so the converter is near 4.7 mW of its 5 mW.
+Headroom sets the loads' inversion level. At tap 1 and the fast corner the
+pair has 19 mV over its saturation voltage with loads of 16u/1.2u (scratch
+operating point), so a stronger-inverted load, which would lower gm4/gm1 and
+the M4/M6 term, lifts node A out of the pair's headroom. Loads of 12u/1.3u
+and 10u/1.5u lost most of their gain at tap 1 and fast in the delay bench.
 
-Delay estimate
-~~~~~~~~~~~~~~
-
-At 10 mV of overdrive the signal current into node B is gm2 x 10 mV x
-gm6/gm4, about 2.7 uA at typical, on about 22 fF. Node B must travel from its
-clamp (about 0.12 V below and 0.36 V above the trip level) to the trip level,
-so the delay is about 2 to 3.5 ns at typical and more at the slow corner,
-where the current is 15 % lower. Node A settles in about 1 ns. The delay row
-(1.5 ns at the slow corner) is therefore not met by this sizing; the delay
-bench gives the figures.
+The sizing in ``circuits/`` is the one that this analysis points to: the
+widest pair and most tail current that power allows, loads of 16u/1.2u, and a
+latch pair of 4u/0.5u. The estimate above (2.6 mV) is under the limit, but
+the mismatch runs measure more (see the attempts below), so the offset limit
+is the one that binds.
 
 Design failures
 ---------------
@@ -186,48 +182,6 @@ Soft clamps on node B
     about one NMOS threshold away: an NMOS diode from B to n3 holds the high
     side, and a follower from the reference m holds the low side. This
     shortens the travel but does not reach the 0.15 V of the plan.
-
-Open rows and their attempts
-----------------------------
-
-Two comparator rows are not met by the first cut. Both pull the loads in
-opposite directions, so each attempt is recorded with what it did to the other
-row. Scratch runs are plain ngspice on one slice with the bias ladder at code
-000; the signoff figures come from the benches.
-
-Offset sigma (limit 3 mV)
-    #. Loads 2/1 um, pair 24/0.5 um: the pair lost saturation at tap 1
-       (-52 mV of margin at typical, -110 mV at fast), so this sizing was not
-       carried to the mismatch run.
-    #. Loads 12/1 um, pair 16/0.5 um, tail 16/1 um at 30 uA: 4.19 mV from
-       the ``offset`` bench, 40 samples at typical. A DC run of the same slice without the latch gives 4.0 mV over
-       30 samples, so the comparator core and not the latch sets the figure.
-    #. Loads 12/1 um, pair 20/0.5 um, tail 20/1 um (the sizing in
-       ``circuits/``): 3.87 mV at 36 uA and 3.92 mV at 40 uA of tail current
-       (``offset`` bench, 40 samples at typical). At code 101 the same bench
-       gives 7.37 mV, with the trip points 26 to 58 mV high.
-    #. Loads 24/2 um, pair 24/0.5 um: 2.05 mV in the same DC run, with every
-       headroom margin above 67 mV, but the up-step delay at typical grew from
-       3.6 to 7.9 ns because node A then carries about 0.8 pF. Not taken.
-
-Delay at the slow corner (limit 1.5 ns)
-    #. First sizing: 2.3 to 3.0 ns up and 4.2 to 5.9 ns down at typical
-       (scratch runs).
-    #. Loads 12/1 um, tail 16/1 um at 30 uA: 3.2 to 3.8 ns up at the slow
-       corner, and the down step does not cross within the 4 ns window
-       (``delay`` bench). With the tail at 36 uA (the sizing in
-       ``circuits/``) the up step takes 3.0 to 3.5 ns and the down step still
-       does not cross.
-    #. M6/M4 = 2 with M7 = M5: no gain (3.1 ns up, 5.9 ns down at typical),
-       because the wider M6 and M7 add as much capacitance to node B as they
-       add current.
-
-The delay is set by the integration of node B, C_B x dV / (Gm x Vod). The
-clamps leave dV near 0.35 V, and Gm/C_B is fixed by loads that are wide for
-headroom. Meeting both rows needs either clamps referenced 0.15 V from the
-trip level without leakage at the trip level, or a comparator that resets node
-B during the phase in which the input steps. Both change the architecture and
-go through design review first.
 
 Ramp latency
     The ramp hits all 32 codes in order at typical, but each code appears
@@ -286,6 +240,114 @@ Bench failures
     60 mV at 1 mV a cycle. The encoder first included the standard-cell
     library itself, which the sign-off set-up refuses, and the clock lines
     carried their wire load twice, in the clock driver and in the top level.
+
+Reset switches too weak at the slow corner
+    The first reset used 1u/0.13u switches for both A to n3 and B to A. At
+    the slow corner, with the pair fully steered by the 90 mV pre-state, A
+    and n3 stayed 12 mV apart during the reset, so i6 and i7 differed and B
+    sat 170 mV above A through the weak B switch (delay bench, scratch run).
+    The down step then decided wrongly at the strobe. A to n3 is now 4u and B
+    to A 2u, with dummies.
+
+Charge of the reset switches
+    Released together, the switches stepped A and n3 down by a few mV. The
+    gain stage reads A's absolute level, so B integrated that common-mode
+    step while A recovered, and the margins at the strobe differed by up to
+    40 mV between the two step directions. Dummies on the local EQB, half the
+    size of each switch on each side (a third of the B switch on B), brought
+    the two directions within about 10 mV at typical and slow. Which fraction
+    balances depends on the impedance on each side, so it was set with the
+    delay bench.
+
+Latch precharge kicked the tracking comparator
+    With a 4u/0.5u latch input pair, the precharge at the end of the strobe
+    (CLKL falling with CLK) kicked OUT and REF up by 0.33 V just before the
+    reset released. The follower's gate capacitance carried part of the kick
+    into B, which started each decision 40 mV off balance. CLKL is now a
+    pulse of about five gate delays from the rising edge, so the latches
+    decide and precharge while EQ still holds the comparators.
+
+Loads in stronger inversion
+    Loads of 12u/1.5u and 10u/1.5u, meant to lower gm4/gm1 and with it the
+    M4/M6 offset term, lifted node A until the pair at tap 1 left saturation
+    at the fast corner. The margins at the strobe halved there (12u/1.3u) or
+    the comparator decided wrongly (10u/1.5u), in scratch delay runs.
+
+Fixed power against the 3x ratio
+    The reset added about 0.5 mW that does not scale with the code (the EQ
+    line, the local EQB inverters and dummies, the larger latch pair), and
+    the power bench gave 5.22 mW at code 000 with a ratio of 2.85. Halving the
+    reset switches brought 5.07 mW and 3.03. Code 101 now runs at about
+    1.8 uA of tail (a larger bias diode) and code 000 at 53 uA, because the
+    fixed part, not the comparators, sets the ratio.
+
+The word eq in ngspice expressions
+    A scratch ``wrdata`` and a ``meas`` on ``v(eq)`` stopped with a syntax
+    error, because ``eq`` is a comparison operator in ngspice's expression
+    parser. The benches never probe the EQ net by name.
+
+Open rows and their attempts
+----------------------------
+
+Scratch runs are plain ngspice on one slice with the bias ladder and the
+clock driver (schematic), with the kit's mismatch and seeds 1 to 40 where a
+sigma is given. The sign-off figures come from the benches and are in the
+README.
+
+Delay at the slow corner (limit 1.5 ns, met)
+    #. First cut without reset: 2.7 to 3.1 ns up, and the down step never
+       crossed within 4 ns (``delay`` bench, schematic).
+    #. Loads 12/1 um, tail 16/1 um at 30 uA, then 36 uA: 3.0 to 3.8 ns up,
+       no crossing down (``delay`` bench).
+    #. M6/M4 = 2 with M7 = M5: 3.1 ns up and 5.9 ns down at typical, because
+       the wider M6 and M7 add as much capacitance to node B as current.
+    #. Reset comparator (the sizing in ``circuits/``): 0.97 to 1.02 ns at
+       taps 0.11 and 0.41 V, schematic, and 1.11 ns on the extracted slice
+       (scratch and ``signoff/slice.toml`` runs at slow).
+
+Offset sigma at code 000 (limit 3 mV, not met)
+    #. First cut, loads 12/1 um, pair 20/0.5 um, no reset: 3.92 mV
+       (``offset`` bench, ramp method, 40 samples).
+    #. Loads 24/2 um: 2.05 mV in a DC run, but node A then carried about
+       0.8 pF and the delay at typical grew to 7.9 ns. Not taken.
+    #. Reset, loads 12/1 um, latch pair 2u/0.13u: 5.0 mV (ramp method,
+       scratch). The latch's own 11 mV over a gain near 3 dominated.
+    #. Reset, loads 16/1.2 um, pair 40/0.5 um, latch pair 4u/0.5u, reset
+       switches 8u and 3u: 3.77 mV (bisection, scratch). The same run with
+       the latch free of mismatch gave 3.46 mV, so the latch adds about
+       1.5 mV and the comparator core the rest.
+    #. As 4 with reset switches of 4u and 2u: 3.47 mV.
+    #. As 5 with a latch pair of 8u/0.5u: 3.35 mV. Not taken, because the
+       wider pair kicks OUT harder for 0.1 mV.
+    #. As 5 with the latch pulse lengthened to seven gate delays, which code
+       101 needs (see the next row): 3.80 mV. This is the sizing in
+       ``circuits/``.
+    #. As 7 with OUT and REF shorted during the reset: 3.94 mV. Not taken.
+
+The DC mismatch of the comparator core alone (DC trip runs, 40 samples) is
+2.8 mV with loads of 16/1.2 um, 3.2 mV with 12/1 um and 2.5 mV with 10/1.5
+um. Smaller offsets need stronger-inverted or larger loads. The first lifts
+node A out of the pair's headroom at tap 1 and fast (the ``headroom`` row is
+already below its 50 mV margin there), and the second slows node A so that
+the gain at the strobe and with it the latch's share get worse. More tail
+current would help both, but code 000 sits at 4.9 mW of 5 mW and the 3x ratio
+leaves no room in the fixed power. The analysis above therefore shows the
+offset limit as the one that binds, with the headroom at tap 1 and the power
+limit holding it there.
+
+Offset sigma at code 101 (limit 3 mV, the project's own row, not met)
+    #. First cut at 250 MS/s: 7.37 mV, with the trip points 26 to 58 mV high.
+    #. Reset comparator with a latch pulse of five gate delays, at 10 MS/s:
+       runs failed to decide. At code 101 OUT and REF sit near 0.6 V, and the
+       latch's first stage could not discharge within the pulse, so the SR
+       stage kept its last state. Six of the first ten samples reported the
+       end of the search range.
+    #. Latch pulse of seven gate delays (the design in ``circuits/``): 4.08 mV
+       at 10 MS/s (bisection, scratch, 40 samples).
+
+Offset at code 011 (recorded, no row)
+    One 40-sample run at code 011 and 125 MS/s (bisection, scratch): see the
+    README for the figure.
 
 Run times
 ---------

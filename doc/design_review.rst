@@ -151,3 +151,69 @@ Second review
        corner, and the locked code's ramp with nominal devices must hit all
        32 codes.
      - model bench (pending)
+
+Review of the first cut
+-----------------------
+
+The first cut on transistors was read as a review: its netlists, its benches
+and the delay waveforms at the slow corner. Each finding below was seen in
+those files or waveforms.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - The delay bench drives the tap and the tap below through 100 ohm each
+       with the slice's segment between them, so at vtap = 0.11 the tap rests
+       at 0.1068 V. The up step ends 13.2 mV above the tap and the down step
+       only 6.8 mV below it, no further than the comparator's own trip level.
+     - blocks
+     - Each step now ends 10 mV beyond the tap voltage of the same run, found
+       by an operating point before the transient. The bench prints the tap
+       and the overdrive applied in each direction.
+     - ``delay`` (``tap_v``, ``overdrive_up_mv``, ``overdrive_down_mv``)
+   * - V2
+     - Node B is not clamped at the slow corner. It rests at 0.096 V before
+       the up step and 1.009 V before the down step, then travels 0.33 and
+       0.59 V at about 0.13 V/ns. Node A needs about 1 ns as well.
+     - blocks
+     - The comparator is reset every cycle. EQ shorts A to n3 and B to A
+       until shortly after the falling edge, so both nodes start each
+       decision at balance. The hand analysis in the design notes shows that
+       no sizing of the comparator without reset meets delay, offset and
+       power together.
+     - ``delay`` prints B before each step; row ``b_travel`` (at most 150 mV
+       from balance) at every corner
+   * - V3
+     - The latch's trip level comes from replicas on fixed sources and follows
+       neither the code nor the corner. Trip points sit 12 mV high at code 011
+       and 25 mV high at code 101, and the 125 MS/s ramp misses codes 30 and
+       31.
+     - blocks
+     - The latch compares OUT with REF, a follower of node A matched to the
+       follower of B and biased from VBIAS. A cascode on M7 holds its drain
+       near the tail node, so M7 copies M5 at every tap.
+     - row ``trip_shift`` (mean trip minus tap within 5 mV at codes 000, 011
+       and 101, every corner); ``ramp125``
+   * - V4
+     - The offset limit names no code, and the calibration picks low codes at
+       slow clocks. At code 101 the pair sits deeper in weak inversion.
+     - blocks
+     - Rows ``offset_sigma`` (code 000, 250 MS/s) and ``offset_sigma_code101``
+       (code 101 at 10 MS/s, the calibration's slow clock), 40 samples each;
+       one 40-sample run at code 011 and 125 MS/s in the design notes.
+     - ``offset``
+   * - V5
+     - 3.64 mW of the 5 mW at code 000 was unspent, and about 1 mW that does
+       not scale with the code held the ratio at 3.14.
+     - costs margin
+     - The tail rises to 56 uA at code 000, the followers drop to an eighth of
+       the tail, and the latch replicas are gone. The design notes give the
+       power by block at codes 000 and 101.
+     - ``power``, ``power_sweep``

@@ -80,6 +80,11 @@ def peak(values):
     return float(values[int(np.argmax(np.abs(values)))])
 
 
+def taps(vrefn=0.10, lsb_ideal=0.010):
+    """Return the ideal tap voltages of slices 1..31."""
+    return vrefn + lsb_ideal * np.arange(1, SLICES + 1)
+
+
 def figures(trips, vrefn=0.10, lsb_ideal=0.010):
     lsb, dnl, inl = linearity(trips)
     return {
@@ -91,6 +96,7 @@ def figures(trips, vrefn=0.10, lsb_ideal=0.010):
         "inl_max_lsb": float(inl.max()),
         "lsb_mv": lsb * 1e3,
         "offset_mv": (float(trips[0]) - (vrefn + lsb_ideal)) * 1e3,
+        "trip_shift_mv": float(np.mean(trips - taps(vrefn, lsb_ideal))) * 1e3,
     }
 
 

@@ -45,11 +45,12 @@ def test_ideal_trips(tmp_path):
     assert result.returncode == 0
     values = figures(result.stdout)
     assert set(values) == {"dnl_lsb", "inl_lsb", "dnl_min_lsb", "dnl_max_lsb",
-                           "inl_min_lsb", "inl_max_lsb", "lsb_mv", "offset_mv"}
+                           "inl_min_lsb", "inl_max_lsb", "lsb_mv", "offset_mv", "trip_shift_mv"}
     for name in ("dnl_lsb", "inl_lsb", "dnl_min_lsb", "dnl_max_lsb", "inl_min_lsb", "inl_max_lsb"):
         assert abs(values[name]) < 1e-9
     assert values["lsb_mv"] == pytest.approx(10.0, abs=1e-6)
     assert abs(values["offset_mv"]) < 1e-6
+    assert abs(values["trip_shift_mv"]) < 1e-6
 
 
 def test_one_trip_moved(tmp_path):
@@ -188,3 +189,21 @@ def test_empty_file_fails(tmp_path):
 
 def test_missing_file_fails(tmp_path):
     assert_fails(tmp_path / "absent.txt")
+
+
+@pytest.mark.parametrize("shift", [0.003, -0.003])
+def test_trip_shift_sign(tmp_path, shift):
+    trips = IDEAL + shift
+    values = trip_linearity.figures(trip_linearity.parse_trips(write_trips(tmp_path / "trips.txt", trips)))
+    print(f"shift {shift * 1e3:+.1f} mV gives trip_shift_mv = {values['trip_shift_mv']:.4f}")
+    assert values["trip_shift_mv"] == pytest.approx(shift * 1e3, abs=1e-6)
+
+
+def test_trip_shift_is_the_mean(tmp_path):
+    # one slice 31 mV high moves the mean of 31 trips by exactly 1 mV, and leaves the first trip alone
+    trips = IDEAL.copy()
+    trips[20] += 0.031
+    values = trip_linearity.figures(trip_linearity.parse_trips(write_trips(tmp_path / "trips.txt", trips)))
+    print(f"trip_shift_mv = {values['trip_shift_mv']:.4f}, offset_mv = {values['offset_mv']:.4f}")
+    assert values["trip_shift_mv"] == pytest.approx(1.0, abs=1e-6)
+    assert abs(values["offset_mv"]) < 1e-6
