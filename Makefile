@@ -9,7 +9,7 @@ RAMP_RUN := build/signoff/cerise_flash.sim.ramp/spec/ramp/typical
 SLICE_GDS := build/slice/slice.gds
 CROSSING_BENCHES := delay trip bias_settle ramp
 
-.PHONY: all netlist layout layout-plot rules ramp test pytest signoff pending crossings clean
+.PHONY: all netlist layout extract layout-plot rules ramp test pytest signoff pending crossings drawn clean
 
 all: netlist layout
 
@@ -21,6 +21,13 @@ netlist:
 # draw the slice from the sizes in circuits/
 layout:
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r layout/slice.py
+
+# Magic's extraction of the slice, its fingers merged as the schematic writes them
+# Magic writes each finger as a device of its own, which made the whole-converter
+# benches 2.5 times slower than on the schematic.
+extract: layout
+	$(SIGNOFF) extract signoff/slice.toml slice
+	$(PYTHON) scripts/merge_fingers.py build/extracted/slice.spice build/slice/slice_merged.spice
 
 # the committed picture of the slice
 layout-plot: layout
@@ -61,6 +68,16 @@ crossings: netlist
 	  echo "crossings: $$bench"; \
 	  $(SIGNOFF) sim crossings/crossings.toml $$bench > build/crossings/$$bench.log 2>&1; \
 	  grep '^row ' build/crossings/$$bench.log || { tail -n 5 build/crossings/$$bench.log; exit 1; }; \
+	done
+
+# the converter with the drawn slice in all 31 positions, outside CI; logs in build/drawn
+drawn: netlist extract
+	@mkdir -p build/drawn
+	@for run in "delay --corner slow" "offset --corner typical" "power --corner typical" "ramp --corner typical"; do \
+	  bench=$${run%% *}; \
+	  echo "drawn: $$run"; \
+	  $(SIGNOFF) sim drawn/drawn.toml $$run > build/drawn/$$bench.log 2>&1; \
+	  grep '^row ' build/drawn/$$bench.log || { tail -n 5 build/drawn/$$bench.log; exit 1; }; \
 	done
 
 clean:

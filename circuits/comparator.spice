@@ -8,8 +8,8 @@ xm5 s VBIAS VDD VDD sg13_lv_pmos w=28u l=1u ng=14 as=5.44p ad=4.76p ps=9.44u pd=
 * copy of the tail into node b, M7/M5 = 1/2
 xm7 x VBIAS VDD VDD sg13_lv_pmos w=14u l=1u ng=7 as=2.72p ad=2.72p ps=6.72u pd=6.72u
 
-* cascode with its gate on the tap puts x within about 25 mV of s, so M7 sees
-* nearly the drain voltage of M5 at every tap; half the density of M1 keeps b light
+* cascode with its gate on the tap holds x 40 to 55 mV above s, so M7 sees nearly
+* the drain voltage of M5 at every tap; half the width of M1 keeps b light
 xmc b INN x x sg13_lv_pmos w=20u l=0.5u ng=10 as=4.08p ad=3.4p ps=8.08u pd=3.4u
 
 * input pair in its own n-well tied to s, wide for weak inversion and 1 mV of pair offset
@@ -33,7 +33,7 @@ xm8r REF VBIAS VDD VDD sg13_lv_pmos w=3.5u l=1u as=1.19p ad=1.19p ps=7.68u pd=7.
 xm9r VSS a REF VDD sg13_lv_pmos w=4u l=0.5u ng=2 as=1.36p ad=0.68p ps=5.36u pd=0.68u
 
 * reset while EQ is high: a to n3 and b to a, so that no decision remembers the last
-* xme1 must hold a and n3 within a few mV while the pair steers its whole current.
+* xme1 holds a and n3 within about 15 mV at slow while the pair steers its whole current.
 xme1 a EQ n3 VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xme2 b EQ a VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 

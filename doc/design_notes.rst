@@ -2,10 +2,11 @@ Design notes
 ============
 
 These notes give the hand sizing of the comparator, the figures that the
-first benches returned, and every design failure met on the way, with its
-cause and fix. Figures marked *schematic* come from ngspice runs of the
-hand-written netlists with junction areas and estimated wire loads. No layout
-is drawn yet, so nothing here is extracted.
+benches returned, and every design failure met on the way, with its cause
+and fix. Figures marked *schematic* come from ngspice runs of the
+hand-written netlists with junction areas and estimated wire loads, and
+figures marked *extracted* from the drawn slice (``layout/slice.py``)
+extracted by the sign-off tool and placed in all 31 positions.
 
 Comparator
 ----------
@@ -20,19 +21,20 @@ voltage. REF therefore follows the code, the corner and the temperature, which
 the fixed replicas of the first cut did not.
 
 A cascode MC with its gate on the tap sits between M7 and B. It holds the
-drain of M7 within about 25 mV of the tail node s, so M7 copies M5 at nearly
-the same drain voltage at every tap. Without it the mean trip point sat 4 mV
+drain of M7 40 to 55 mV above the tail node s, so M7 copies M5 at nearly the
+same drain voltage at every tap. Without it the mean trip point sat 4 mV
 from its tap at mid-range and moved with the tap (scratch DC runs, typical).
 
 Every cycle the comparator is reset. While EQ is high, ME1 shorts A to n3 and
 ME2 shorts B to A, so a decision starts from the balance point and remembers
-nothing of the previous sample. Half-size dummies on the local complement EQB
-take back the charge that the switches release. EQ comes from the clock driver
+little of the previous sample. Dummies on the local complement EQB take back
+the charge that the switches release. EQ comes from the clock driver
 and trails CLK, rising about twelve gate delays after the rising edge (after
 the latch pulse) and falling about six after the falling edge, once a bench
 input that changes at the falling edge has settled. The latch clock CLKL is a
-pulse of about five gate delays from the rising edge, so the latches decide
-and precharge while EQ still holds the comparators. A comparator therefore
+pulse of about thirteen gate delays from the rising edge, and EQ rises two
+stages before it ends, so the latches precharge while EQ holds the
+comparators. A comparator therefore
 tracks its input from about 0.3 ns after the falling edge (0.42 ns at the slow
 corner) until the next rising edge.
 
@@ -48,20 +50,20 @@ operating-point runs of one comparator with the bias ladder):
      - gm4 (mS)
      - Node A (V)
    * - typical
-     - 56
-     - 0.46
-     - 0.40
-     - 0.342
-   * - slow
-     - 48
-     - 0.49
-     - 0.44
-     - 0.407
-   * - fast
-     - 68
-     - 0.47
+     - 53
+     - 0.45
      - 0.38
-     - 0.289
+     - 0.339
+   * - slow
+     - 47
+     - 0.48
+     - 0.43
+     - 0.405
+   * - fast
+     - 64
+     - 0.45
+     - 0.37
+     - 0.284
 
 Delay, offset and power at the slow corner
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -71,10 +73,10 @@ Offset wants them large, because the trip compares i4 with M7's copy of the
 tail. M4/M6 mismatch reaches the input as 2 gm4/gm1 times their threshold
 difference, and with the kit's 3.9 mV um for NMOS that is 2 x 0.9 x 3.9 x
 sqrt(2/A) mV for loads of A um2 at the slow corner. Delay wants node A fast,
-and its time constant is C_A/gm4 with about 18 fF per um2 of M4 and M6 gate
-area. For a fixed current the product of the two is
+and its time constant is C_A/gm4 with about 18 fF per um2 of gate on M4 and
+on M6, 36 fF for each um2 of A. For a fixed current the product of the two is
 
-    tau_A x sigma_46 = 2 Avt x 18 fF x sqrt(2 A) / gm1
+    tau_A x sigma_46 = 2 Avt x 36 fF x sqrt(2 A) / gm1
 
 so a larger load area costs more time than it buys matching, and only gm1
 (the current) moves both together.
@@ -101,8 +103,8 @@ gain from the input to OUT at the strobe does:
     G = (gm1/2) (gm6/gm4) [T - tau_A (1 - exp(-T/tau_A))] / C_B x (follower gain)
 
 with T about 1.6 ns of tracking. With tau_A near 0.9 ns and C_B near 40 fF,
-G is about 4. The latch's own offset (about 3.9 mV for its 4u/0.5u input pair)
-and the followers' (2.2 mV) divide by G. The reset adds one term that the
+G is about 4. The latch's own offset (about 7.6 mV for its 2u/0.26u input
+pair) and the followers' (2.2 mV) divide by G. The reset adds one term that the
 continuous comparator did not have. A and n3 start each decision from their
 average, so M3/M4 mismatch leaves A off its own balance by half their
 threshold difference, and B integrates that while A settles. The terms at
@@ -115,27 +117,27 @@ typical are:
      - Sigma (mV)
      - Working
    * - pair
-     - 0.5
+     - 0.7
      - 2.2 x sqrt(2/20)
    * - M4/M6
      - 2.2
      - 2 x 0.86 x 3.9 x sqrt(2/19.2)
    * - M5/M7 ratio
-     - 0.6
-     - 0.5 % of current at 2 nVt per unit
+     - 0.75
+     - 0.6 % of current at 2 nVt per unit
    * - M3/M4 released from their average
      - 0.7
      - about 0.5 x 3.9 x sqrt(2/19.2)
    * - latch and followers over G = 4
-     - 1.1
-     - sqrt(3.9^2 + 2.2^2) / 4
+     - 2.0
+     - sqrt(7.6^2 + 2.2^2) / 4
    * - total
-     - 2.6
+     - 3.2
      -
 
-Power sets the current. Code 000 runs 56 uA of tail, 28 uA in M7 and 7 uA in
-each follower, 98 uA a slice or 3.65 mW for 31 slices, and about 1 mW more
-does not scale with the code, so the converter is near 4.7 mW of its 5 mW.
+Power sets the current. Code 000 runs 53 uA of tail, 27 uA in M7 and 7 uA in
+each follower, 93 uA a slice or 3.5 mW for 31 slices, and about 1.4 mW more
+does not scale with the code, so the converter is near 4.9 mW of its 5 mW.
 Headroom sets the loads' inversion level. At tap 1 and the fast corner the
 pair has 19 mV over its saturation voltage with loads of 16u/1.2u (scratch
 operating point), so a stronger-inverted load, which would lower gm4/gm1 and
@@ -144,12 +146,127 @@ and 10u/1.5u lost most of their gain at tap 1 and fast in the delay bench.
 
 The sizing in ``circuits/`` is the one that this analysis points to: the
 widest pair and most tail current that power allows, loads of 16u/1.2u, and a
-latch pair of 4u/0.5u. The estimate above (2.6 mV) is under the limit, but
-the mismatch runs measure more (see the attempts below), so the offset limit
-is the one that binds.
+latch pair of 2u/0.26u. The estimate above (3.2 mV) is over the limit, and
+the mismatch runs agree (see the attempts below), so the offset limit is the
+one that binds.
+
+Layout of the slice
+-------------------
+
+``layout/slice.py`` draws one slice with the kit's PCells and reads every
+device size from ``circuits/``, so a change to a netlist reaches the drawn
+slice with ``make layout``. The slice is 141.6 um wide and 18.7 um tall, and
+the height is the pitch of the column of 31 slices (581 um). The ladder
+segment runs along the left edge, TAPLO on the bottom edge and TAP on the top
+edge, so the slices abut into a straight ladder. PMOS devices sit in one row
+and NMOS devices in the other, with Metal2 tracks in the channels beside each
+row and Metal3 joins between them. The input pair is one strip of 42 fingers
+in common-centroid order with a dummy at each end, in its own n-well on s.
+M3, M4 and M6 are interdigitated in one strip under the pair, and M5 and M7
+in another. A substrate tie runs along VSS, and every n-well has ties at both
+ends.
+
+The PMOS row holds, from the left, the pair, the cascode, the local EQB
+inverter, the followers, the tail (M5 and M7) and the latch. The tail sits
+before the latch so that s and x never run past the latch and its clocks. The
+latch is drawn as two mirror images about an axis through its two tail
+switches. Each half holds one output's drains and the other output's gates,
+and a latch net and its mirror share a track where their spans allow. T and
+TB never run next to the latch's own nodes or to each other.
+
+The reset switches sit next to the local EQB inverter, and the script keeps
+clock and latch tracks away from the tracks of a, b, n3, OUT and REF, and
+OUT away from REF. This matters more than it looks. In scratch runs made
+while the slice was drawn, 0.5 fF from EQ to node B on the schematic moved
+the margin at the strobe by about 7 mV, and early layouts with 1 to 3 fF
+there gave extracted delays from 0.8 to 1.9 ns at the slow corner. The drawn
+slice keeps every coupling from EQ or EQB to a, b, n3, s and x under 0.3 fF.
+
+Magic's extraction of the drawn slice (``make extract``) gives these wiring
+capacitances, each the sum over every coupling of the net:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Wiring (fF)
+     - Net
+     - Wiring (fF)
+   * - a
+     - 50.2
+     - OUT, REF
+     - 8.5, 9.3
+   * - b
+     - 17.8
+     - op, on
+     - 10.4, 9.4
+   * - n3
+     - 26.7
+     - dn, dp
+     - 6.3, 6.3
+
+``signoff/slice.toml`` runs the kit's DRC, LVS and extraction on the slice
+and the delay row on the extracted slice alone. The project's own rule
+scripts check LU.b (``layout/check_lub.py``) and the wide-metal spacing
+(``layout/check_wide_space.py``) on the slice in ``make rules``.
+
+Magic writes every gate finger as a device of its own, 146 devices for the
+48 of the schematic. With 31 such slices a 40 ns piece of the ramp took 182 s
+against 71 s on the schematic, so the 397 ns ramp could not finish within its
+20-minute limit. ``scripts/merge_fingers.py`` merges fingers that share all
+four nets into one device with the schematic's ng, and keeps every
+capacitor. The extraction holds no wire resistance, so the merge is exact.
+The same piece then took 74 s.
+
+Drawn slice in the converter
+----------------------------
+
+``make drawn`` places the merged extraction in all 31 positions, from
+``drawn/drawn.toml`` outside CI, and runs the delay, offset, power and ramp
+benches. The models configuration in ``signoff/`` keeps the schematic slice,
+because the drawn slice misses two power rows that the schematic meets.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Drawn slice
+     - Schematic slice
+   * - ``delay_slow`` (ns)
+     - 1.18
+     - 1.02
+   * - ``offset_sigma`` (mV)
+     - 5.89
+     - 3.36
+   * - ``power_code000`` (mW)
+     - 5.46
+     - 4.83
+   * - ``power_ratio``
+     - 2.69
+     - 3.09
+   * - ``ramp_typical_missing``, ``ramp_typical_order``
+     - 0, 0
+     - 0, 0
+
+The drawn slice column comes from one ``make drawn`` run of the layout in
+this release. The schematic column comes from the sign-off run in the README.
+
+Two effects of the wiring explain the gap. The comparator's gain at the
+strobe falls from about 3.5 to 2.4, because b, OUT and REF carry 18, 8.5 and
+9.3 fF more than on the schematic. The latch's own offset also grows, since
+its nodes now carry two to three times their device capacitance. With the
+latch free of mismatch, 16 samples gave 2.3 mV on the drawn slice (2.2 mV on
+the schematic). With only the input pair or only the second stage free of
+mismatch they gave 4.4 and 4.5 mV, so each adds about 3.7 mV. The wiring of
+the latch's nodes that switch every cycle costs about 0.4 mW across 31 slices
+at every code, which is what takes the ratio below 3. A compact latch, with
+shared diffusion and short cross-coupling, is the next step.
 
 Design failures
 ---------------
+
+The first ten failures below belong to the first cut, whose clamps, latch
+replicas and fixed trip level the reset comparator has since replaced.
 
 Wide single fingers
     The first tail (28/2 um in one finger) gave half the current per micron
@@ -187,8 +304,8 @@ Ramp latency
     The ramp hits all 32 codes in order at typical, but each code appears
     two samples later than the converter's latency alone gives, because a
     comparator with about 1.7 mV of overdrive settles over more than one
-    period. Every comparator lags alike, so no code is lost. The plot
-    ``ramp_typical.png`` shows it.
+    period. Every comparator lags alike, so no code is lost. The reset
+    comparator removed the lag.
 
 Trip points move with the bias code
     The latch makes VLT from replicas fed by its own PMOS current sources,
@@ -264,8 +381,20 @@ Latch precharge kicked the tracking comparator
     (CLKL falling with CLK) kicked OUT and REF up by 0.33 V just before the
     reset released. The follower's gate capacitance carried part of the kick
     into B, which started each decision 40 mV off balance. CLKL is now a
-    pulse of about five gate delays from the rising edge, so the latches
-    decide and precharge while EQ still holds the comparators.
+    pulse from the rising edge, and EQ rises before the pulse ends, so the
+    latches precharge while EQ holds the comparators.
+
+Latch pulse too short at low codes
+    A pulse of five gate delays ended before the SR stage had captured the
+    decision at code 101, where OUT and REF sit near 0.5 to 0.6 V and the
+    latch's first stage is slow. T kept its last state, so the comparator
+    froze at code 101 and, at the fast corner, at code 011 too, and at
+    typical the trips going up and down differed by up to 17 mV at code 011
+    (staircase runs). Seven gate delays mended typical but not fast. The
+    pulse now lasts thirteen gate delays with EQ rising two stages before
+    its end, and with the smaller latch pair the up and down trips lie within
+    1 mV at codes 000, 011 and 101 at typical, slow and fast, except 2 mV at
+    code 011 and slow (staircase runs, 1 mV steps, schematic).
 
 Loads in stronger inversion
     Loads of 12u/1.5u and 10u/1.5u, meant to lower gm4/gm1 and with it the
@@ -279,7 +408,45 @@ Fixed power against the 3x ratio
     the power bench gave 5.22 mW at code 000 with a ratio of 2.85. Halving the
     reset switches brought 5.07 mW and 3.03. Code 101 now runs at about
     1.8 uA of tail (a larger bias diode) and code 000 at 53 uA, because the
-    fixed part, not the comparators, sets the ratio.
+    fixed part, not the comparators, sets the ratio. With the 2u/0.26u latch
+    pair the schematic gives 4.83 mW and 3.09.
+
+Extracted slice in the converter
+    With the first drawn slice in all 31 positions, the sign-off run gave an
+    offset of 7.1 mV with a mean of -12 mV, the delay bench decided the down
+    step wrongly at typical and fast, and the power bench reached 5.52 mW at
+    code 000. The latch's nodes carried unequal wiring (op 11.1 fF against on
+    8.3 fF, dp 7.6 fF against dn 3.9 fF). Removing the caps of op and on from
+    the extraction was enough to put the decisions right. The latch is now
+    drawn as two mirror images (see Layout of the slice).
+
+Mirrored latch with crossing outputs
+    The first mirrored latch placed both inverters and both SR gates beside
+    the output that they read, so op and on crossed the axis side by side on
+    neighbouring tracks. They coupled 4.75 fF to each other and op carried
+    2.3 fF more than on, and the latch decided both steps wrongly. Putting each
+    output's drains and the other output's gates in one half fixed it.
+
+Held outputs beside the latch's nodes
+    At code 101 the converter with the mirrored latch still showed a trip
+    15 mV low on nominal devices (scratch bisection at 10 MS/s). Dropping the
+    couplings of T and TB to the latch's nodes, or T to TB, from the
+    extraction each removed it. T and TB swing when the SR stage flips, while
+    the latch is still resolving, and with 1 to 2 fF into dn, dp, op and on
+    the flip pushed the decision back toward the last one. The packer now
+    keeps T and TB off the latch's tracks and off each other's, and the
+    nominal trip moved to -2.3 mV.
+
+OUT beside REF
+    OUT and REF ran on neighbouring tracks for 45 um and coupled 9.8 fF, which
+    halved the margin at the strobe (26 against 43 mV for a 10 mV step at
+    typical). They are kept apart now, with 2.8 fF left between them.
+
+Extracted fingers
+    The ramps and the power run on the first drawn slice did not finish
+    within their time limits, because the extraction holds every finger as
+    a device. ``scripts/merge_fingers.py`` merges them (see Layout of the
+    slice).
 
 The word eq in ngspice expressions
     A scratch ``wrdata`` and a ``meas`` on ``v(eq)`` stopped with a syntax
@@ -320,9 +487,13 @@ Offset sigma at code 000 (limit 3 mV, not met)
     #. As 5 with a latch pair of 8u/0.5u: 3.35 mV. Not taken, because the
        wider pair kicks OUT harder for 0.1 mV.
     #. As 5 with the latch pulse lengthened to seven gate delays, which code
-       101 needs (see the next row): 3.80 mV. This is the sizing in
-       ``circuits/``.
+       101 needs (see the next row): 3.80 mV.
     #. As 7 with OUT and REF shorted during the reset: 3.94 mV. Not taken.
+    #. As 7 with a latch pair of 2u/0.26u and the pulse at thirteen gate
+       delays: 3.36 mV. The smaller pair drags OUT less during the pulse,
+       which outweighs its own larger mismatch. This is the sizing in
+       ``circuits/``, and it also brought the power at code 000 from 4.96 to
+       4.83 mW (``power`` bench, schematic).
 
 The DC mismatch of the comparator core alone (DC trip runs, 40 samples) is
 2.8 mV with loads of 16/1.2 um, 3.2 mV with 12/1 um and 2.5 mV with 10/1.5
@@ -335,19 +506,67 @@ leaves no room in the fixed power. The analysis above therefore shows the
 offset limit as the one that binds, with the headroom at tap 1 and the power
 limit holding it there.
 
-Offset sigma at code 101 (limit 3 mV, the project's own row, not met)
+Offset sigma at code 101 (limit 3 mV, the project's own row, met on the schematic)
     #. First cut at 250 MS/s: 7.37 mV, with the trip points 26 to 58 mV high.
     #. Reset comparator with a latch pulse of five gate delays, at 10 MS/s:
        runs failed to decide. At code 101 OUT and REF sit near 0.6 V, and the
        latch's first stage could not discharge within the pulse, so the SR
        stage kept its last state. Six of the first ten samples reported the
        end of the search range.
-    #. Latch pulse of seven gate delays (the design in ``circuits/``): 4.08 mV
-       at 10 MS/s (bisection, scratch, 40 samples).
+    #. Latch pulse of seven gate delays: 4.08 mV at 10 MS/s (bisection,
+       scratch, 40 samples).
+    #. Latch pair of 2u/0.26u and a pulse of thirteen gate delays (the design
+       in ``circuits/``): 2.98 mV (``offset`` bench, schematic), so the row is
+       met on the schematic. With the drawn slice it is 4.9 mV (``make
+       drawn``, see Drawn slice in the converter).
 
 Offset at code 011 (recorded, no row)
-    One 40-sample run at code 011 and 125 MS/s (bisection, scratch): see the
-    README for the figure.
+    One 40-sample run at code 011 and 125 MS/s gave 5.69 mV (bisection,
+    scratch, schematic). It was made with the earlier latch pair of 4u/0.5u
+    and has not been repeated with the 2u/0.26u pair.
+
+Crossing runs
+-------------
+
+``make crossings`` runs the shortest bench of each block at the corners where
+the specification's ranges cross, outside CI, from ``crossings/crossings.toml``
+on the schematic. The figures below come from one such run of the design in
+``circuits/``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Delay, taps 0.11 / 0.41 V (ns)
+     - Ramp missing, reversals
+     - Worst DNL (LSB), trip shift at 000/011/101 (mV)
+     - VBIAS settling (us)
+   * - ss, -40 C, 1.14 V
+     - 1.00 / 0.96
+     - 0, 0
+     - 0.010, 0.64/0.15/0.08
+     - 0.78
+   * - ff, 85 C, 1.14 V
+     - 1.55 / 1.44
+     - 0, 0
+     - 0.002, 0.52/0.16/0.10
+     - 0.59
+   * - ss with res and cap bcs
+     - 0.97 / 0.93
+     - 0, 0
+     - 0.011, 0.68/0.16/0.08
+     - 0.65
+   * - ff with res and cap wcs
+     - 1.51 / 1.39
+     - 0, 0
+     - 0.001, 0.47/0.15/0.11
+     - 0.72
+
+The delay misses 1.5 ns on the down step at tap 0.11 V at the two fast
+crossings, where the charge of the reset switches leaves OUT a few mV on the
+up side and the down step has to overcome it. The latch still decides
+correctly there. The row itself is set at the slow corner, so the two cases
+stand in ``signoff/pending``. Every other figure holds its limit.
 
 Run times
 ---------

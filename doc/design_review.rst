@@ -213,7 +213,111 @@ those files or waveforms.
      - 3.64 mW of the 5 mW at code 000 was unspent, and about 1 mW that does
        not scale with the code held the ratio at 3.14.
      - costs margin
-     - The tail rises to 56 uA at code 000, the followers drop to an eighth of
-       the tail, and the latch replicas are gone. The design notes give the
+     - The tail rises to 53 uA at code 000, code 101 falls to 1.8 uA, the
+       followers drop to an eighth of the tail, and the latch replicas are
+       gone. The design notes give the
        power by block at codes 000 and 101.
      - ``power``, ``power_sweep``
+
+Review of the reset comparator
+------------------------------
+
+The reset comparator, its clock timing, the new benches and the hand
+analysis were reviewed before the sign-off run, by working cases in plain
+ngspice on one slice: staircase inputs up and down at codes 000 (250 MS/s),
+011 (125 MS/s) and 101 (10 MS/s), steps from set start levels, decision
+grids per cycle, and the benches at the corners and crossings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - The latch pulse ended before the SR stage had captured the decision.
+       At typical, code 101 and 10 MS/s, T never changed for inputs 20 mV
+       either side of the tap although OUT - REF was -117 to +190 mV, and at
+       code 011 and 125 MS/s the trips going up and down differed by 17 mV,
+       so the 125 MS/s ramp lost code 31. At the fast corner the comparator
+       froze at codes 011 and 101.
+     - blocks
+     - The pulse now lasts thirteen gate delays, and EQ rises two stages
+       before it ends, so the latch has time at the lowest common mode and
+       the kick of its precharge still lands on a held comparator.
+       With the latch pair cut to 2u/0.26u, staircase runs gave 1 mV or
+       less between the up and down trips at codes 000, 011 and 101 at
+       typical, slow and fast, except 2 mV at code 011 and slow.
+     - ``ramp125``; ``offset`` at codes 000 and 101; the staircase runs in
+       the design notes
+   * - W2
+     - The offset bench could report a figure for a comparator that does not
+       decide. Each probe began from an operating point with no reset, a
+       frozen latch returned that first state, and a search that ended at
+       the edge of its range printed that edge.
+     - blocks
+     - Each probe now runs one cycle 100 mV above the tap, so a frozen latch
+       drives the search to the edge of its range, and then three cycles at
+       the probe level, of which the last two are read. The bench prints no
+       figure when the trip lies at the edge of the range or when two
+       decisions of a probe differ more than 1 mV from the trip.
+     - ``offset``
+   * - W3
+     - The delay bench judged OUT - REF alone, so a comparator whose latch
+       decided wrongly could still report a delay.
+     - costs margin
+     - The bench reads T after each strobe and reports the window when the
+       decision is wrong.
+     - ``delay`` (``decision_up_right``, ``decision_down_right``)
+   * - W4
+     - The delay exceeds 1.5 ns on the down step at tap 0.11 V at the fast
+       crossings (1.57 ns at ff, 1.14 V, 85 C). The row is set at the slow
+       corner, where it is met.
+     - costs margin
+     - Listed in ``signoff/pending`` as a crossing case with its figure.
+     - ``make crossings``
+   * - W5
+     - The clocked trip sits about 3 mV above the DC trip. During the latch
+       pulse OUT falls about 0.35 V, and through the follower's gate node B
+       falls 46 mV while node A, far more heavily loaded, falls 6 mV, so
+       every decision is pushed low. ``trip_shift`` judges the DC trip only.
+     - costs margin
+     - Listed in ``signoff/pending``; a second buffer between B and the latch
+       would remove it. The offset bench measures the clocked trip.
+     - ``offset`` (mean)
+   * - W6
+     - Headroom was printed for M5 and M2 only. At tap 31 and slow M7 has
+       34 mV, and at tap 1 and slow M8 and M8R sit at the edge of
+       saturation.
+     - costs margin
+     - The ``headroom`` bench prints the tail, the pair and the cascode at
+       taps 1 and 31, and its row holds the smallest to 50 mV.
+     - ``headroom``
+   * - W7
+     - Power leaves about 2 % at code 000 (4.90 mW) and 5 % on the ratio
+       (3.17), and the part that does not scale with the code is about
+       1.4 mW, not 1 mW.
+     - costs margin
+     - The power bench gives the power by block at codes 000 and 101; the
+       design notes carry the table.
+     - ``power``
+   * - W8
+     - A latch pulse set in gate delays gives the latch no more time at a
+       slower clock, and at 10 MS/s the code 101 row measures mostly the DC
+       offset.
+     - costs margin
+     - The pulse was lengthened (W1). The row stays at 10 MS/s, the clock at
+       which the calibration tries the low codes; a code-to-rate table with
+       offsets at each code's own clock belongs to the datasheet.
+     - ``offset_sigma_code101``
+   * - W9
+     - The hand analysis gave the pair term as 0.5 mV (0.70 mV is right) and
+       the M5/M7 term as 0.6 mV (0.75 mV), the operating-point table still
+       had the first tail currents, and several comments and notes described
+       the first cut's clamps and replicas in the present tense.
+     - minor
+     - The design notes and the comments were corrected.
+     - none

@@ -46,7 +46,9 @@ PROBES = ["out", "ref", "xcmp/a", "xcmp/b", "xcmp/n3"]
 QUIET = {"xcmp/a", "xcmp/b", "xcmp/n3", "out", "ref"}
 NOISY = {"EQ", "xcmp/EQB", "CLKL", "CLKLB", "T", "TB"}
 APART = [{"xcmp/a", "xcmp/b"}, {"xcmp/a", "xcmp/n3"}, {"xcmp/x", "VBIAS"},
-         {"VIN", "xcmp/a"}, {"VIN", "xcmp/b"}, {"VIN", "xcmp/n3"}]
+         {"VIN", "xcmp/a"}, {"VIN", "xcmp/b"}, {"VIN", "xcmp/n3"},
+         {"TAP", "xcmp/a"}, {"TAP", "xcmp/b"}, {"TAP", "xcmp/n3"},
+         {"out", "ref"}, {"xcmp/b", "xcmp/s"}, {"xcmp/b", "xcmp/n3"}]
 
 layout = db.Layout()
 layout.dbu = 0.001
@@ -118,12 +120,12 @@ class Row:
     def align(self, x):
         self.cursor = max(self.cursor, x)
 
-    def strip(self, owners, pattern, inward=()):
+    def strip(self, owners, pattern, inward=(), flip=False):
         """One PCell whose fingers belong to the devices named in the pattern; '-' is a dummy."""
         first = devices[owners[pattern.strip("-")[0]]]
         width = first["w"] / fingers(first)
         cell, columns, gates = pcell(self.kind, w=width * len(pattern), l=first["l"], ng=len(pattern))
-        column_nets, gate_nets = [first["nets"][2]], []
+        column_nets, gate_nets = [first["nets"][0 if flip else 2]], []
         for symbol in pattern:
             here = column_nets[-1]
             if symbol == "-":
@@ -136,8 +138,28 @@ class Row:
             column_nets.append(source if here == drain else drain)
         self.add(cell, width, columns, gates, column_nets, gate_nets, first["nets"][3], inward)
 
-    def device(self, name):
-        self.strip({"d": name}, "d" * fingers(devices[name]))
+    def device(self, name, flip=False):
+        self.strip({"d": name}, "d" * fingers(devices[name]), flip=flip)
+
+    def extent(self, name):
+        device = devices[name]
+        count = fingers(device)
+        _, columns, _ = pcell(self.kind, w=device["w"], l=device["l"], ng=count)
+        return columns[-1].right + 0.07 + self.gap
+
+    def gate_centre(self, name):
+        device = devices[name]
+        count = fingers(device)
+        _, _, gates = pcell(self.kind, w=device["w"], l=device["l"], ng=count)
+        return (gates[0].center().x + gates[-1].center().x) / 2
+
+    def mirrored(self, left, middle, right):
+        """Devices on the right of the middle one are drawn mirrored, so that each latch net and
+        its complement get the same stubs, tracks and neighbours."""
+        for name in left + [middle]:
+            self.device(name)
+        for name in right:
+            self.device(name, flip=fingers(devices[name]) % 2 == 1)
 
     def tie(self, net):
         cell, columns, _ = pcell("ntap1", w=1.0, l=1.0)
@@ -173,7 +195,8 @@ def counts(symbols):
     return {symbol: devices[comparator[symbol]]["ng"] for symbol in symbols}
 
 
-# Lay out the PMOS row: input pair, cascode, inverter, followers, latch, tail
+# Lay out the PMOS row: input pair, cascode, inverter, followers, tail, latch
+# The tail sits before the latch so that s and x never run past the latch and its clocks.
 upper = Row("pmos", 0.75)
 upper.tie("xcmp/s")
 upper.strip(comparator, interleave(counts("AB")), inward={"xcmp/a", "xcmp/n3"})
@@ -186,25 +209,44 @@ upper.tie("VDD")
 inverter_x = upper.cursor
 for name in ["xmqp", "xm9", "xm8", "xm8r", "xm9r"]:
     upper.device("xcmp/" + name)
-latch_x = upper.cursor
-for name in ["xmr1", "xmt2", "xmr2", "xmpa", "xmpb", "xb2", "xb4", "xs1", "xs2", "xs5", "xs6"]:
-    upper.device("xlat/" + name)
 upper.tie("VDD")
 upper.strip(comparator, interleave(counts("PQ")), inward={"xcmp/s", "xcmp/x"})
+upper.tie("VDD")
+latch_x = upper.cursor
+
+# Centre both latch rows on one axis through the two tail switches
+# Each half holds one output's drains and the other output's gates, so op and on
+# share no stretch of track away from the axis.
+latch = {
+    "pmos": (["xs6", "xs5", "xb4", "xmr1", "xmpa"], "xmt2", ["xmpb", "xmr2", "xb2", "xs1", "xs2"]),
+    "nmos": (["xs8", "xs7", "xb3", "xmi1", "xmxa", "xmna"], "xmt1", ["xmnb", "xmxb", "xmi2", "xb1", "xs3", "xs4"]),
+}
+latch = {kind: tuple([["xlat/" + name for name in part] if isinstance(part, list) else "xlat/" + part
+                      for part in parts]) for kind, parts in latch.items()}
+
+
+def latch_offset(row):
+    left, middle, _ = latch[row.kind]
+    return sum(row.extent(name) for name in left) + row.gate_centre(middle)
+
+
+lower = Row("nmos", 0.6)
+axis = latch_x + max(latch_offset(upper), latch_offset(lower))
+upper.align(axis - latch_offset(upper))
+upper.mirrored(*latch["pmos"])
 upper.tie("VDD")
 
 # Lay out the NMOS row: loads under the pair, reset switches ending under the inverter, latch
 # The switches sit next to the inverter so that EQ and EQB stay short and off nodes a and b.
-lower = Row("nmos", 0.6)
 lower.strip(comparator, interleave(counts("LMG")), inward={"xcmp/a", "xcmp/n3", "xcmp/b"})
 switches = ["xcmp/" + name for name in ["xmd2", "xmd1", "xmd4", "xmd3", "xme1", "xme2"]]
 lower.align(inverter_x - sum(fingers(devices[name]) * (devices[name]["l"] + 0.38) + 0.3 + lower.gap
                              for name in switches))
 for name in switches + ["xcmp/xmqn"]:
     lower.device(name)
-lower.align(latch_x)
-for name in ["xmxa", "xmi1", "xmt1", "xmi2", "xmxb", "xmna", "xmnb", "xb1", "xb3", "xs3", "xs4", "xs7", "xs8"]:
-    lower.device("xlat/" + name)
+assert lower.cursor <= axis - latch_offset(lower), "the switches run into the latch"
+lower.align(axis - latch_offset(lower))
+lower.mirrored(*latch["nmos"])
 width = round(max(upper.cursor, lower.cursor) + 1.0, 2)
 
 # Give every terminal a channel: gates inward, sources and drains outward unless listed
@@ -229,6 +271,16 @@ for terminal in terminals:
 spans["TAP"]["upper"].append(LADDER_X + devices["xr1"]["w"] / 2)
 
 
+# The held outputs swing after each decision, and beside the latch's own nodes they gave it
+# a memory of the last decision, so they never run next to them or to each other.
+HELD = {"T", "TB"}
+CORE = {"xlat/dn", "xlat/dp", "xlat/op", "xlat/on"}
+
+# Latch nets drawn as mirror images of each other
+MIRROR = {"xlat/dn": "xlat/dp", "xlat/op": "xlat/on", "xlat/opb": "xlat/onb", "xlat/n1": "xlat/n2", "T": "TB"}
+MIRROR.update({value: key for key, value in MIRROR.items()})
+
+
 def kind(net):
     if net in QUIET:
         return "quiet"
@@ -236,7 +288,8 @@ def kind(net):
 
 
 def quarrel(one, other):
-    return {kind(one), kind(other)} == {"quiet", "noisy"} or {one, other} in APART
+    return {kind(one), kind(other)} == {"quiet", "noisy"} or {one, other} in APART \
+        or ({one, other} & HELD and {one, other} & (CORE | HELD) and one != other)
 
 
 # Join each net that spans channels with one Metal3 line, away from other nets' stubs
@@ -263,14 +316,26 @@ for net, channels in sorted(spans.items(), key=lambda item: -len(item[1])):
 # Pack the tracks of a channel from the left
 def pack(intervals):
     placed, slots = {}, {}
-    for left, right, net in intervals:
+    given = {net: (left, right, net) for left, right, net in intervals}
+
+    def free(slot, left, right, net):
+        return not any(start < right + TRACK_SPACE and left < end + TRACK_SPACE
+                       for start, end, _ in placed.get(slot, [])) \
+            and not any(quarrel(net, other) and start < right and left < end
+                        for side in (slot - 1, slot + 1) for start, end, other in placed.get(side, []))
+
+    # Give a latch net and its mirror the same track where their spans allow, else neighbouring ones
+    for interval in intervals:
+        if interval[2] in slots:
+            continue
+        group = [interval] + [given[net] for net in [MIRROR.get(interval[2])] if net in given]
+        crossing = len(group) == 2 and group[0][0] < group[1][1] + TRACK_SPACE and group[1][0] < group[0][1] + TRACK_SPACE
         slot = 0
-        while any(start < right + TRACK_SPACE and left < end + TRACK_SPACE for start, end, _ in placed.get(slot, [])) \
-                or any(quarrel(net, other) and start < right and left < end
-                       for side in (slot - 1, slot + 1) for start, end, other in placed.get(side, [])):
+        while not all(free(slot + (crossing and index), *member) for index, member in enumerate(group)):
             slot += 1
-        placed.setdefault(slot, []).append((left, right, net))
-        slots[net] = (slot, left, right)
+        for index, (left, right, net) in enumerate(group):
+            placed.setdefault(slot + (crossing and index), []).append((left, right, net))
+            slots[net] = (slot + (crossing and index), left, right)
     return slots
 
 
