@@ -4,9 +4,9 @@ Design notes
 These notes give the hand sizing of the comparator, the figures that the
 benches returned, and every design failure met on the way, with its cause
 and fix. Figures marked *schematic* come from ngspice runs of the
-hand-written netlists with junction areas and estimated wire loads, and
-figures marked *extracted* from the drawn slice (``layout/slice.py``)
-extracted by the sign-off tool and placed in all 31 positions.
+hand-written netlists with junction areas, and figures marked *extracted*
+from the drawn slice (``layout/slice.py``) extracted by Magic, alone in
+``signoff/slice.toml`` or in all 31 positions in ``make drawn``.
 
 Comparator
 ----------
@@ -234,10 +234,13 @@ because the drawn slice misses two power rows that the schematic meets.
      - Schematic slice
    * - ``delay_slow`` (ns)
      - 1.18
-     - 1.02
+     - 1.00
    * - ``offset_sigma`` (mV)
      - 5.89
      - 3.36
+   * - ``offset_sigma_code101`` (mV)
+     - 4.85 (39 of 40 runs)
+     - 2.98
    * - ``power_code000`` (mW)
      - 5.46
      - 4.83
@@ -252,11 +255,13 @@ The drawn slice column comes from one ``make drawn`` run of the layout in
 this release. The schematic column comes from the sign-off run in the README.
 
 Two effects of the wiring explain the gap. The comparator's gain at the
-strobe falls from about 3.5 to 2.4, because b, OUT and REF carry 18, 8.5 and
-9.3 fF more than on the schematic. The latch's own offset also grows, since
-its nodes now carry two to three times their device capacitance. With the
-latch free of mismatch, 16 samples gave 2.3 mV on the drawn slice (2.2 mV on
-the schematic). With only the input pair or only the second stage free of
+strobe falls from about 3.5 to 2.4 (margin at the strobe over the 10 mV
+overdrive in scratch runs of the delay deck at typical), because b, OUT and
+REF carry 18, 8.5 and 9.3 fF more than on the schematic. The latch's own
+offset also grows, since its nodes now carry two to three times their device
+capacitance. In scratch runs of the offset deck with seeds 1 to 16 and the
+latch free of mismatch, the drawn slice gave 2.3 mV (2.2 mV on the
+schematic). With only the input pair or only the second stage free of
 mismatch they gave 4.4 and 4.5 mV, so each adds about 3.7 mV. The wiring of
 the latch's nodes that switch every cycle costs about 0.4 mW across 31 slices
 at every code, which is what takes the ratio below 3. A compact latch, with
@@ -468,9 +473,10 @@ Delay at the slow corner (limit 1.5 ns, met)
        no crossing down (``delay`` bench).
     #. M6/M4 = 2 with M7 = M5: 3.1 ns up and 5.9 ns down at typical, because
        the wider M6 and M7 add as much capacitance to node B as current.
-    #. Reset comparator (the sizing in ``circuits/``): 0.97 to 1.02 ns at
-       taps 0.11 and 0.41 V, schematic, and 1.11 ns on the extracted slice
-       (scratch and ``signoff/slice.toml`` runs at slow).
+    #. Reset comparator (the sizing in ``circuits/``): 1.00 and 0.96 ns at
+       taps 0.11 and 0.41 V on the schematic (sign-off run in the README),
+       1.20 ns on the extracted slice alone (``signoff/slice.toml``, same run)
+       and 1.18 ns with the drawn slice in all 31 positions (``make drawn``).
 
 Offset sigma at code 000 (limit 3 mV, not met)
     #. First cut, loads 12/1 um, pair 20/0.5 um, no reset: 3.92 mV
@@ -517,8 +523,10 @@ Offset sigma at code 101 (limit 3 mV, the project's own row, met on the schemati
        scratch, 40 samples).
     #. Latch pair of 2u/0.26u and a pulse of thirteen gate delays (the design
        in ``circuits/``): 2.98 mV (``offset`` bench, schematic), so the row is
-       met on the schematic. With the drawn slice it is 4.9 mV (``make
-       drawn``, see Drawn slice in the converter).
+       met on the schematic. With the drawn slice the row gave no figure,
+       because one of the 40 runs stopped with "timestep too small"; the
+       other 39 have a sigma of 4.85 mV (``make drawn``, see Drawn slice in
+       the converter).
 
 Offset at code 011 (recorded, no row)
     One 40-sample run at code 011 and 125 MS/s gave 5.69 mV (bisection,
@@ -568,11 +576,50 @@ up side and the down step has to overcome it. The latch still decides
 correctly there. The row itself is set at the slow corner, so the two cases
 stand in ``signoff/pending``. Every other figure holds its limit.
 
+Power by block
+--------------
+
+The ``power`` bench supplies each block from its own source through
+``benches/cerise_flash_split.inc``. These figures come from the clean-clone
+sign-off run in the README (typical, 250 MS/s, full-scale sine, schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Code 000 (mW)
+     - Code 101 (mW)
+   * - 31 slices (comparator and latch)
+     - 4.014
+     - 0.726
+   * - Clock driver
+     - 0.523
+     - 0.531
+   * - Encoder
+     - 0.230
+     - 0.241
+   * - Bias ladder and mux
+     - 0.036
+     - 0.037
+   * - Reference ladder
+     - 0.031
+     - 0.031
+   * - Whole converter
+     - 4.835
+     - 1.565
+
+About 0.84 mW does not scale with the code. Removing the latch replicas of
+the first cut took 0.3 mW out of it, and the clock driver, which now also
+makes EQ and the latch pulse, is the largest part left. The ratio of 3.09 has
+little margin, so any fixed power that the drawn latch adds costs the row
+(see Drawn slice in the converter).
+
 Run times
 ---------
 
 From the clean-clone sign-off run whose figures are in the README, one
-ngspice thread each, schematic. The whole run took 10 min 23 s on 8 cores.
+ngspice thread each, schematic. The whole of ``.ci/run`` took 17 min 26 s
+on 8 cores.
 
 .. list-table::
    :header-rows: 1
@@ -580,15 +627,19 @@ ngspice thread each, schematic. The whole run took 10 min 23 s on 8 cores.
    * - Run
      - Time
    * - ``ramp125`` at typical
-     - 7 min 49 s
+     - 15 min 4 s
    * - ``ramp`` at typical, slow and fast
-     - 6 min 17 s, 6 min 15 s, 6 min 2 s
+     - 12 min 20 s, 12 min 19 s, 11 min 57 s
    * - ``power`` (codes 000 and 101)
-     - 4 min 18 s
+     - 7 min 58 s
    * - ``power_sweep``, each code
-     - about 2 min 12 s
-   * - ``trip``
+     - about 4 min
+   * - ``trip``, each corner and code
      - about 1 min
+
+The runs share the 8 cores with the 80 offset runs, so each takes about twice
+as long as alone. The ramp on the drawn slice with its fingers merged took
+13 min 50 s at typical in ``make drawn``, while a sign-off run shared the cores.
 
 The first ramp used gear integration with reltol = 1e-4 and a 10 ps print
 step, which caps the time step in ngspice. It had not finished after 20

@@ -29,46 +29,58 @@ tail current follows the PMOS threshold across corners.
 
 ## Results
 
-All figures below come from one `signoff run signoff/cerise_flash.toml` in
-`.ci/run` on a clean clone, on the schematic (hand-written netlists with
-junction areas and estimated wire loads). Nothing is extracted yet, and the
-model rows have no model yet. The offset rows use the kit's mismatch models
-with fixed seeds.
+The figures below come from one `.ci/run` on a clean clone of the release
+commit, which ran `signoff run` on both configurations in `signoff/`. In
+`signoff/cerise_flash.toml` the converter is simulated on the schematic
+(hand-written netlists with junction areas). `signoff/slice.toml` extracts
+the drawn slice with Magic and simulates it alone. The offset rows use the
+kit's mismatch models with fixed seeds. What is open, and why, stands in
+`signoff/pending` and `doc/design_notes.rst`.
 
-| Row | Limit | Figure | Corner | Status |
-|---|---|---|---|---|
-| Ramp, 250 MS/s, code 000: missing codes, reversals | 0, 0 | 0, 0 | typical | met |
-| Ramp, 250 MS/s, code 000: missing codes, reversals | 0, 0 | 0, 0 at all three | every corner | met on the schematic (row asks for extracted slices) |
-| Ramp, 125 MS/s, code 011: missing codes, reversals | 0, 0 | 2, 0 | typical | open |
-| Power, code 000, 250 MS/s | 5 mW | 3.64 mW | typical | met |
-| Power ratio, code 000 over code 101 | 3x | 3.14x | typical | met |
-| \|DNL\| from DC trip points | 0.5 LSB | 0.008, 0.021, 0.005 LSB | typical, slow, fast | met on the schematic |
-| \|INL\| from DC trip points (stretch) | 0.5 LSB | 0.043 LSB | typical | met |
-| Offset sigma, code 000, 40 samples | 3 mV | 3.92 mV | typical | open |
-| Offset sigma, code 101, 40 samples (own row) | 3 mV | 7.37 mV | typical | open |
-| Delay, 10 mV overdrive, code 000, taps 0.11 and 0.41 V | 1.5 ns | up 3.09 and 2.73 ns; down beyond the 4 ns window | slow | open |
-| VBIAS settling, 000 to 101 and back (own row) | 1 us | 0.51, 0.59, 0.44 us | typical, slow, fast | met |
-| ENOB, calibration, agreement, logic, flow | | not built yet | | open |
+| Row | Limit | Figure | Corner | Run, source | Status |
+|---|---|---|---|---|---|
+| Ramp, 250 MS/s, code 000: missing codes, reversals | 0, 0 | 0, 0 | typical | `ramp`, schematic | met |
+| Ramp, 250 MS/s, code 000, every corner: missing codes, reversals | 0, 0 | 0, 0 at each | typical, slow, fast | `ramp`, schematic | met on the schematic; the row asks for the extracted slice (open) |
+| Ramp, 125 MS/s, code 011: missing codes, reversals | 0, 0 | 0, 0 | typical | `ramp125`, schematic | met |
+| Power, code 000, 250 MS/s | 5 mW | 4.83 mW | typical | `power`, schematic | met |
+| Power ratio, code 000 over code 101 | 3x | 3.09x | typical | `power`, schematic | met |
+| \|DNL\| from DC trip points | 0.5 LSB | 0.0024, 0.0097, 0.0009 LSB | typical, slow, fast | `trip`, schematic | met on the schematic; the row asks for the extracted slice (open) |
+| \|INL\| from DC trip points (stretch) | 0.5 LSB | 0.011 LSB | typical | `trip`, schematic | met |
+| Offset sigma, code 000, 40 samples | 3 mV | 3.36 mV | typical | `offset`, schematic | open |
+| Delay, 10 mV overdrive, code 000, taps 0.11 and 0.41 V | 1.5 ns | 1.00 and 0.96 ns (down step; up 0.48 ns) | slow | `delay`, schematic | met on the schematic |
+| Delay on the drawn slice alone, taps 0.11 and 0.41 V | 1.5 ns | 1.20 and 1.19 ns | slow | `delay` in `signoff/slice.toml`, extracted slice | met; open while the blocks around it are undrawn |
+| Offset sigma, code 101, 10 MS/s, 40 samples (own row) | 3 mV | 2.98 mV | typical | `offset`, schematic | met |
+| Trip shift, mean of 31 trip points minus taps, codes 000/011/101 (own row) | ±5 mV | 0.53/0.14/0.08, 0.64/0.15/0.08, 0.49/0.15/0.11 mV | typical, slow, fast | `trip`, schematic | met |
+| Node b before a step, from its balance level (own row) | 150 mV | 6.2, 8.2, 6.3 mV | typical, slow, fast | `delay`, schematic | met |
+| Headroom of M5, M2 and MC at taps 1 and 31 (own row) | 50 mV | 64, 69, 21.5 mV | typical, slow, fast | `headroom`, schematic | open |
+| VBIAS settling, 000 to 101 and back (own row) | 1 us | 0.67, 0.78, 0.58 us | typical, slow, fast | `bias_settle`, schematic | met |
+| ENOB, calibration, agreement, logic, flow | | not built yet | | | open |
 
-Power per bias code at 250 MS/s, typical, full-scale sine (schematic, same run):
+Power per bias code at 250 MS/s, typical, full-scale sine (`power` and
+`power_sweep`, schematic, same run):
 
 | Code | 000 | 001 | 010 | 011 | 100 | 101 |
 |---|---|---|---|---|---|---|
-| Power (mW) | 3.64 | 2.44 | 1.90 | 1.53 | 1.30 | 1.16 |
+| Power (mW) | 4.83 | 2.78 | 2.15 | 1.82 | 1.67 | 1.57 |
 
-Headroom margins from the `trip` bench of the same run (over the saturation
-voltage, VIN on the tap): the tail at tap 31 has 132, 47 and 224 mV and the
-pair at tap 1 has 84, 109 and 48 mV at typical, slow and fast. The ramp's
+The drawn slice passes the kit's DRC and LVS and the project's LU.b and
+wide-metal rule scripts. It is 141.6 by 18.7 um (2652 um2 in the sign-off
+report) with 235.6 fF of extracted wiring, and its picture is
+`doc/slice_layout.png`. Placed in all 31 positions by `make drawn` (outside
+CI, Magic's extraction with the fingers merged), the converter gave 1.18 ns
+delay at slow and a clean ramp at typical, but 5.46 mW at code 000, a ratio
+of 2.69 and an offset sigma of 5.89 mV, so `signoff/cerise_flash.toml` keeps
+the schematic slice until the latch is drawn compact (see
+`doc/design_notes.rst`, Drawn slice in the converter). The crossing runs
+(`make crossings`, schematic) are listed in the design notes. The ramp's
 codes against the input are plotted in `doc/ramp_typical.png` (typical,
-schematic, the `ramp` run of the same sign-off run). What is not met, and why,
-stands in `signoff/pending` and `doc/design_notes.rst`.
-
+schematic, the `ramp` run of the same sign-off run).
 
 ## Set-up and use
 
-The project needs the machine's EDA tools on the path (ngspice 45, make, git),
-the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, Python 3 with pip, and the
-sign-off tool `signoff`. Only a `signoff run` whose last line is
+The project needs the machine's EDA tools on the path (ngspice 45, KLayout,
+make, git), the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, Python 3 with
+pip, and the sign-off tool `signoff`. Only a `signoff run` whose last line is
 `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that
 everything that failed stands in `signoff/pending`.
 
@@ -77,18 +89,26 @@ corner, which prints the output codes and writes `build/ramp_typical.png`:
 
     make ramp
 
-Run the tests (the measurement scripts' tests, then `signoff run` on every
-configuration in `signoff/`, then the pending list):
+Run the tests (the measurement, merge and rule scripts' tests, the rule
+scripts on the drawn slice, then `signoff run` on every configuration in
+`signoff/`, then the pending list):
 
-    python3 -m pip install pytest numpy matplotlib && make test
+    python3 -m pip install pytest numpy matplotlib klayout && make test
+
+Other targets: `make layout` draws the slice into `build/slice/slice.gds`,
+`make extract` writes its merged extraction, `make drawn` runs the converter
+with the drawn slice, and `make crossings` runs the crossing corners. The
+last two run outside CI and take about 25 minutes each.
 
 ## Files
 
 | Folder | Contents |
 |---|---|
-| `circuits/` | one subcircuit a file; `cerise_flash.spice` is typed out by `gen_cerise_flash.py` |
-| `benches/` | ngspice decks that `signoff` runs; the ramp inputs are typed out by `gen_ramp_inputs.py` |
-| `scripts/` | measurement code that runs after the decks |
-| `signoff/` | the configuration, the copied limits and the pending list |
-| `tests/` | tests of the measurement code |
+| `circuits/` | one subcircuit a file; `cerise_flash.spice` is generated by `gen_cerise_flash.py` |
+| `benches/` | ngspice decks that `signoff` runs; `ramp_vin.inc`, `ramp125_vin.inc` and `cerise_flash_split.inc` are generated by `gen_ramp_inputs.py` and `gen_cerise_flash.py` |
+| `layout/` | `slice.py`, which draws the slice, its plot script and the LU.b and wide-metal rule scripts |
+| `scripts/` | measurement code that runs after the decks, and the finger merge of the extracted slice |
+| `signoff/` | the configurations, the copied limits and the pending list |
+| `crossings/`, `drawn/` | configurations of the runs outside CI |
+| `tests/` | tests of the scripts, and planted faults in `faults/` |
 | `doc/` | design review, design notes and plots |
