@@ -171,8 +171,8 @@ inverter, the followers, the tail (M5 and M7) and the latch. The tail sits
 before the latch so that s and x never run past the latch and its clocks. The
 latch is drawn as two mirror images about an axis through its two tail
 switches. Each half holds one output's drains and the other output's gates,
-and a latch net and its mirror share a track where their spans allow. T and
-TB never run next to the latch's own nodes or to each other.
+and a latch net and its mirror share a track where their spans allow. No
+other net's track runs beside T or TB.
 
 The reset switches sit next to the local EQB inverter, and the script keeps
 clock and latch tracks away from the tracks of a, b, n3, OUT and REF, and
@@ -439,8 +439,9 @@ Held outputs beside the latch's nodes
     extraction each removed it. T and TB swing when the SR stage flips, while
     the latch is still resolving, and with 1 to 2 fF into dn, dp, op and on
     the flip pushed the decision back toward the last one. The packer now
-    keeps T and TB off the latch's tracks and off each other's, and the
-    nominal trip moved to -2.3 mV.
+    lets no other net's track run beside T or TB (T and TB still neighbour
+    each other where they cross the axis), and the nominal trip moved to
+    -2.3 mV.
 
 OUT beside REF
     OUT and REF ran on neighbouring tracks for 45 um and coupled 9.8 fF, which

@@ -272,9 +272,8 @@ spans["TAP"]["upper"].append(LADDER_X + devices["xr1"]["w"] / 2)
 
 
 # The held outputs swing after each decision, and beside the latch's own nodes they gave it
-# a memory of the last decision, so they never run next to them or to each other.
+# a memory of the last decision, so no other net's track runs beside theirs.
 HELD = {"T", "TB"}
-CORE = {"xlat/dn", "xlat/dp", "xlat/op", "xlat/on"}
 
 # Latch nets drawn as mirror images of each other
 MIRROR = {"xlat/dn": "xlat/dp", "xlat/op": "xlat/on", "xlat/opb": "xlat/onb", "xlat/n1": "xlat/n2", "T": "TB"}
@@ -289,7 +288,7 @@ def kind(net):
 
 def quarrel(one, other):
     return {kind(one), kind(other)} == {"quiet", "noisy"} or {one, other} in APART \
-        or ({one, other} & HELD and {one, other} & (CORE | HELD) and one != other)
+        or bool({one, other} & HELD)
 
 
 # Join each net that spans channels with one Metal3 line, away from other nets' stubs
