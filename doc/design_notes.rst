@@ -155,8 +155,8 @@ Layout of the slice
 
 ``layout/slice.py`` draws one slice with the kit's PCells and reads every
 device size from ``circuits/``, so a change to a netlist reaches the drawn
-slice with ``make layout``. The slice is 141.6 um wide and 18.7 um tall, and
-the height is the pitch of the column of 31 slices (581 um). The ladder
+slice with ``make layout``. The slice is 140.1 um wide and 16.8 um tall, and
+the height is the pitch of the column of 31 slices (520 um). The ladder
 segment runs along the left edge, TAPLO on the bottom edge and TAP on the top
 edge, so the slices abut into a straight ladder. PMOS devices sit in one row
 and NMOS devices in the other, with Metal2 tracks in the channels beside each
@@ -166,44 +166,63 @@ M3, M4 and M6 are interdigitated in one strip under the pair, and M5 and M7
 in another. A substrate tie runs along VSS, and every n-well has ties at both
 ends.
 
-The PMOS row holds, from the left, the pair, the cascode, the local EQB
-inverter, the followers, the tail (M5 and M7) and the latch. The tail sits
-before the latch so that s and x never run past the latch and its clocks. The
-latch is drawn as two mirror images about an axis through its two tail
-switches. Each half holds one output's drains and the other output's gates,
-and a latch net and its mirror share a track where their spans allow. No
-other net's track runs beside T or TB.
+The PMOS row holds, from the left, the tail (M5 and M7), the pair, the
+cascode, the followers, the local EQB inverter and the latch. The NMOS row
+holds the loads under the pair, the reset switches and their dummies, the
+other half of the EQB inverter and the latch. The latch follows the followers
+so that OUT and REF stay short, and they cross the latch's first half on
+Metal4 to drop onto its input pair at the axis. VBIAS and TAP are contacted
+on the outer side of the PMOS row, so they run above it with s and x, and EQ
+and EQB run below the NMOS row. The latch is drawn as two mirror images about
+an axis through its tail switches, in strips that share diffusion. Each half
+holds one output's drains and the other output's gates, and a latch net and
+its mirror get mirror-image tracks and joins. No other net's track runs beside
+T or TB.
 
-The reset switches sit next to the local EQB inverter, and the script keeps
-clock and latch tracks away from the tracks of a, b, n3, OUT and REF, and
-OUT away from REF. This matters more than it looks. In scratch runs made
-while the slice was drawn, 0.5 fF from EQ to node B on the schematic moved
-the margin at the strobe by about 7 mV, and early layouts with 1 to 3 fF
-there gave extracted delays from 0.8 to 1.9 ns at the slow corner. The drawn
-slice keeps every coupling from EQ or EQB to a, b, n3, s and x under 0.3 fF.
+The script keeps clock and latch tracks away from the tracks of a, b, n3,
+OUT and REF, OUT away from REF, and n3 between a and b. This matters more than
+it looks. In scratch runs made while the slice was drawn, 0.5 fF from EQ to
+node B on the schematic moved the margin at the strobe by about 7 mV, and
+early layouts with 1 to 3 fF there gave extracted delays from 0.8 to 1.9 ns
+at the slow corner. The drawn slice keeps every coupling from EQ or EQB to a,
+b, n3, s and x under 0.3 fF, and its complementary latch nets match within
+0.25 fF.
 
 Magic's extraction of the drawn slice (``make extract``) gives these wiring
-capacitances, each the sum over every coupling of the net:
+capacitances, each the sum over every coupling of the net. The first column
+is the earlier layout with the tail beside the latch (see Drawn slice in the
+converter).
 
 .. list-table::
    :header-rows: 1
 
    * - Net
-     - Wiring (fF)
-     - Net
-     - Wiring (fF)
+     - Earlier layout (fF)
+     - This layout (fF)
    * - a
      - 50.2
-     - OUT, REF
-     - 8.5, 9.3
+     - 30.3
    * - b
      - 17.8
-     - op, on
-     - 10.4, 9.4
+     - 11.7
    * - n3
      - 26.7
-     - dn, dp
+     - 24.3
+   * - OUT, REF
+     - 8.5, 9.3
+     - 4.3, 3.6
+   * - op, on
+     - 10.4, 9.4
+     - 8.2, 8.3
+   * - dn, dp
      - 6.3, 6.3
+     - 4.6, 4.6
+   * - EQ, EQB
+     - 3.2, 5.0
+     - 4.1, 6.4
+   * - all nets
+     - 235.6
+     - 197.4
 
 ``signoff/slice.toml`` runs the kit's DRC, LVS and extraction on the slice
 and the delay row on the extracted slice alone. The project's own rule
@@ -448,6 +467,31 @@ OUT beside REF
     halved the margin at the strobe (26 against 43 mV for a 10 mV step at
     typical). They are kept apart now, with 2.8 fF left between them.
 
+Merged n-wells
+    With the tail moved to the far end, one n-well for each bulk net spanned
+    the pair's and the cascode's wells and shorted s and x to VDD (LVS). Each
+    run of neighbouring devices on one bulk now gets its own well.
+
+OUT and REF beside half of the latch
+    On Metal2, OUT and REF ran beside the latch's left half only, and dn and
+    dp carried 6.3 and 5.4 fF. They now cross the latch on Metal4.
+
+Crossing pairs with unequal neighbours
+    Where op and on crossed the axis on neighbouring tracks, t1 coupled
+    1.16 fF to on and 0.09 fF to op. The pair's tracks now swap at the axis.
+
+Tail nodes and inputs side by side
+    VIN on a track beside s (13.7 fF) gave 1.28 ns at the slow corner, a and b
+    two tracks apart coupled 6.0 fF, and TAP ran beside VBIAS for 90 um
+    (21 fF). VIN now takes the track nearest the pair, n3 runs between a and b,
+    and TAP is kept away from VBIAS.
+
+Joins beside the held outputs
+    T's join beside dn's took 1.2 fF, and beside on's it pulled the decision
+    toward the held state. Joins of nets that must stay apart keep 1 um
+    between them, and T and TB join last, as far from the others as the slice
+    allows.
+
 Extracted fingers
     The ramps and the power run on the first drawn slice did not finish
     within their time limits, because the extraction holds every finger as
@@ -530,9 +574,32 @@ Offset sigma at code 101 (limit 3 mV, the project's own row, met on the schemati
        the converter).
 
 Offset at code 011 (recorded, no row)
-    One 40-sample run at code 011 and 125 MS/s gave 5.69 mV (bisection,
-    scratch, schematic). It was made with the earlier latch pair of 4u/0.5u
-    and has not been repeated with the 2u/0.26u pair.
+    With the design in ``circuits/`` the ``offset`` bench at code 011 (40
+    samples, typical, schematic, from a configuration outside the repository
+    with the settings of the code 101 row) gave 2.70 mV at 10 MS/s and
+    5.81 mV at 125 MS/s. At 125 MS/s the comparator at code 011 has not
+    settled by the strobe, so the offset there is mostly dynamic. The earlier
+    run with the 4u/0.5u latch pair gave 5.69 mV at 125 MS/s (bisection,
+    scratch).
+
+Headroom at tap 1 and fast (limit 50 mV, the project's own row, not met)
+    The pair's margin at tap 1 and the fast corner sets the row. It comes
+    from the operating point of the ``headroom`` deck with the loads changed
+    in a copy of the comparator (scratch, schematic).
+
+    #. Loads 16u/1.2u (the design in ``circuits/``): 21.5 mV, and 64 and
+       69 mV at typical and slow (sign-off run in the README).
+    #. Loads 16u/1.0u: 30.5 mV.
+    #. Loads 24u/1.2u: 52.5 mV, so the row would be met. The ``offset``
+       bench then gave 3.59 mV at code 000 (3.36 mV with the design) and
+       2.73 mV at code 101 (40 samples each, typical, schematic). Not taken,
+       because it moves the specification's offset row further from its
+       limit for a margin of the project's own.
+    #. Loads 32u/1.2u and 48u/1.2u: 72 and 97 mV.
+
+    Weaker-inverted loads lower node A and widen the margin, but node A and
+    node B then carry more capacitance, the gain at the strobe falls and the
+    latch's share of the offset grows. The offset limit binds here as well.
 
 Crossing runs
 -------------
@@ -614,6 +681,13 @@ the first cut took 0.3 mW out of it, and the clock driver, which now also
 makes EQ and the latch pulse, is the largest part left. The ratio of 3.09 has
 little margin, so any fixed power that the drawn latch adds costs the row
 (see Drawn slice in the converter).
+
+The clock driver's own stages are not where its power goes. Halving the
+drivers of CLKL and CLKLB saved 21 uW in the clock driver and cost 10 uW in
+the slices through the slower edges, and halving the EVAL gate saved 10 uW
+(scratch runs of the power deck at code 101, typical, six cycles, schematic).
+Most of its power charges the lines to the 31 slices, EQ with its reset
+switches above all.
 
 Run times
 ---------
