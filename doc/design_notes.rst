@@ -243,48 +243,66 @@ Drawn slice in the converter
 ``make drawn`` places the merged extraction in all 31 positions, from
 ``drawn/drawn.toml`` outside CI, and runs the delay, offset, power and ramp
 benches. The models configuration in ``signoff/`` keeps the schematic slice,
-because the drawn slice misses two power rows that the schematic meets.
+because with the drawn slice the converter misses the power rows and the
+code 101 offset row that the schematic meets.
 
 .. list-table::
    :header-rows: 1
 
    * - Row
-     - Drawn slice
+     - Tail beside the latch
+     - Compact slice (this release)
      - Schematic slice
    * - ``delay_slow`` (ns)
      - 1.18
+     - 1.05
      - 1.00
    * - ``offset_sigma`` (mV)
      - 5.89
+     - 5.55
      - 3.36
    * - ``offset_sigma_code101`` (mV)
      - 4.85 (39 of 40 runs)
+     - 3.88
      - 2.98
    * - ``power_code000`` (mW)
      - 5.46
+     - 5.34
      - 4.83
    * - ``power_ratio``
      - 2.69
+     - 2.56
      - 3.09
    * - ``ramp_typical_missing``, ``ramp_typical_order``
      - 0, 0
      - 0, 0
+     - 0, 0
 
-The drawn slice column comes from one ``make drawn`` run of the layout in
-this release. The schematic column comes from the sign-off run in the README.
+The two drawn columns each come from one ``make drawn`` run of that layout
+(the compact slice is the one in this release). The schematic column comes
+from the sign-off run in the README.
 
-Two effects of the wiring explain the gap. The comparator's gain at the
-strobe falls from about 3.5 to 2.4 (margin at the strobe over the 10 mV
-overdrive in scratch runs of the delay deck at typical), because b, OUT and
-REF carry 18, 8.5 and 9.3 fF more than on the schematic. The latch's own
-offset also grows, since its nodes now carry two to three times their device
-capacitance. In scratch runs of the offset deck with seeds 1 to 16 and the
-latch free of mismatch, the drawn slice gave 2.3 mV (2.2 mV on the
-schematic). With only the input pair or only the second stage free of
-mismatch they gave 4.4 and 4.5 mV, so each adds about 3.7 mV. The wiring of
-the latch's nodes that switch every cycle costs about 0.4 mW across 31 slices
-at every code, which is what takes the ratio below 3. A compact latch, with
-shared diffusion and short cross-coupling, is the next step.
+The compact slice cut the wiring of b, OUT and REF by a third to a half, and
+the comparator's gain at the strobe rose from 2.4 to 2.7 (margin over the
+10 mV overdrive, scratch runs of the delay deck at typical), against about
+3.5 on the schematic. The offsets fell with it but stay well above the
+schematic's, because the latch's own offset also grows with the capacitance
+on its nodes. In scratch runs of the offset deck on the earlier layout with
+seeds 1 to 16, the latch free of mismatch gave 2.3 mV (2.2 mV on the
+schematic), and with only its input pair or only its second stage free of
+mismatch 4.4 and 4.5 mV, so each adds about 3.7 mV.
+
+Power does not follow the wiring down. By block, the compact slice's
+converter spends 4.43 and 1.16 mW in the slices at codes 000 and 101
+(schematic 4.01 and 0.73), 0.30 and 0.32 mW in the encoder (0.23 and 0.24)
+and 0.54 mW in the clock driver at both codes (0.52 and 0.53), from the same
+``make drawn`` run. The nets that switch every cycle in a slice (dn and dp,
+one of op and on, one of opb and onb, t1, t2, the clocks and EQ and EQB)
+carry about 39 fF of wiring, which is 0.43 mW over 31 slices at 1.2 V and
+250 MHz at every code. The 3x ratio then needs code 101 at or below 1.78 mW,
+and no layout of this latch removes 0.3 mW of that wiring. A latch with
+smaller devices and fewer switching nodes, or a reset scheme that switches
+fewer gates, is the change that can close these rows.
 
 Design failures
 ---------------
@@ -520,8 +538,8 @@ Delay at the slow corner (limit 1.5 ns, met)
        the wider M6 and M7 add as much capacitance to node B as current.
     #. Reset comparator (the sizing in ``circuits/``): 1.00 and 0.96 ns at
        taps 0.11 and 0.41 V on the schematic (sign-off run in the README),
-       1.20 ns on the extracted slice alone (``signoff/slice.toml``, same run)
-       and 1.18 ns with the drawn slice in all 31 positions (``make drawn``).
+       1.08 ns on the extracted compact slice alone (``signoff/slice.toml``,
+       same run) and 1.05 ns with it in all 31 positions (``make drawn``).
 
 Offset sigma at code 000 (limit 3 mV, not met)
     #. First cut, loads 12/1 um, pair 20/0.5 um, no reset: 3.92 mV
@@ -572,6 +590,21 @@ Offset sigma at code 101 (limit 3 mV, the project's own row, met on the schemati
        because one of the 40 runs stopped with "timestep too small"; the
        other 39 have a sigma of 4.85 mV (``make drawn``, see Drawn slice in
        the converter).
+
+The drawn slice in all 31 positions (not placed in the models configuration)
+    #. First drawn slice: offset sigma 7.1 mV with a mean of -12 mV, the
+       delay bench decided the down step wrongly at typical and fast, and
+       5.52 mW at code 000 (sign-off run with the layout key set).
+    #. Mirrored latch with the tail beside it: 5.89 and 4.85 mV, 5.46 mW and
+       a ratio of 2.69 (``make drawn``).
+    #. Compact slice (the layout in ``layout/``): 5.55 and 3.88 mV, 5.34 mW
+       and a ratio of 2.56, delay 1.05 ns at slow (``make drawn``).
+
+    With the drawn slice the converter would miss ``power_code000``,
+    ``power_ratio`` and ``offset_sigma_code101``, which the schematic meets,
+    so the slice keeps its schematic in ``signoff/cerise_flash.toml``. The
+    analysis in Drawn slice in the converter shows the power ratio to bind:
+    the latch's switching wiring costs 0.43 mW at every code.
 
 Offset at code 011 (recorded, no row)
     With the design in ``circuits/`` the ``offset`` bench at code 011 (40
@@ -694,7 +727,8 @@ Run times
 
 From the clean-clone sign-off run whose figures are in the README, one
 ngspice thread each, schematic. The whole of ``.ci/run`` took 17 min 26 s
-on 8 cores.
+on 8 cores. The run of the compact slice's release took 19 min 48 s, while a
+``make drawn`` run and two other jobs shared the cores.
 
 .. list-table::
    :header-rows: 1
