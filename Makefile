@@ -9,7 +9,7 @@ RAMP_RUN := build/signoff/cerise_flash.sim.ramp/spec/ramp/typical
 SLICE_GDS := build/slice/slice.gds
 CROSSING_BENCHES := delay trip bias_settle ramp
 
-.PHONY: all netlist layout extract layout-plot rules ramp test pytest signoff pending crossings drawn clean
+.PHONY: all netlist layout extract layout-plot rules ramp logic flow test pytest signoff pending crossings drawn datasheet-power spectrum-plot clean
 
 all: netlist layout
 
@@ -45,6 +45,14 @@ ramp: netlist
 	@tr '\n' ' ' < $(RAMP_RUN)/codes.txt; echo
 	$(PYTHON) scripts/plot_ramp.py $(RAMP_RUN)/codes.txt --out build/ramp_typical.png
 
+# calibration logic benches in Icarus, on the model; logs in build/logic
+logic:
+	$(PYTHON) tb/run_logic.py
+
+# calibration logic through the stock OpenROAD flow and timed at slow and fast; output in build/flow
+flow:
+	$(PYTHON) flow/run_flow.py
+
 # tests: measurement and rule scripts, then every sign-off configuration
 test: netlist pytest rules signoff pending
 
@@ -79,6 +87,25 @@ drawn: netlist extract
 	  $(SIGNOFF) sim drawn/drawn.toml $$run > build/drawn/$$bench.log 2>&1; \
 	  grep '^row ' build/drawn/$$bench.log || { tail -n 5 build/drawn/$$bench.log; exit 1; }; \
 	done
+
+# power of every bias code at each corner, its table and doc/power_per_code.png, outside CI
+datasheet-power: netlist
+	@mkdir -p build/datasheet
+	@for corner in typical slow fast; do \
+	  for bench in power power_sweep; do \
+	    echo "datasheet-power: $$bench at $$corner"; \
+	    $(SIGNOFF) sim datasheet/datasheet.toml $$bench --corner $$corner -D corner=$$corner \
+	      > build/datasheet/$${bench}_$$corner.log 2>&1 || { tail -n 5 build/datasheet/$${bench}_$$corner.log; exit 1; }; \
+	  done; \
+	done
+	$(PYTHON) scripts/power_table.py build/signoff/datasheet-*.sim.power*/spec/values.csv \
+	  --png doc/power_per_code.png > build/datasheet/power_table.rst
+
+# the model's ENOB sine at typical and its spectrum, doc/spectrum_model.png
+spectrum-plot: netlist
+	$(SIGNOFF) sim signoff/cerise_flash.toml model --corner typical
+	$(PYTHON) scripts/plot_spectrum.py build/signoff/cerise_flash.sim.model/spec/model/typical/sine.icarus.codes \
+	  --png doc/spectrum_model.png
 
 clean:
 	rm -rf build

@@ -304,6 +304,154 @@ and no layout of this latch removes 0.3 mW of that wiring. A latch with
 smaller devices and fewer switching nodes, or a reset scheme that switches
 fewer gates, is the change that can close these rows.
 
+Calibration logic
+-----------------
+
+``rtl/cal_fsm.sv`` runs from the converter clock. It captures D on the
+falling edge and copies it to a rising-edge register before the comparison,
+so the comparison and the decision get a whole period. That copy adds one
+cycle after LATENCY, so each code takes SETTLE + SAMPLES + LATENCY + 1 = 580
+cycles. A calibration that measures all six codes (000 first to pass, or
+none passing) ends 1 + 6 x 580 = 3481 cycles after start is raised, because
+the machine needs one edge to see start and the decisions take no edge of
+their own. The testbench holds the machine to that bound. The reset value of
+the bias code is 000, so the converter converts cleanly before its first
+calibration.
+
+The level sequence is the top bit of a 7-bit LFSR (x^7 + x^6 + 1), restarted
+at every code, so every code sees the same 64 levels.
+
+The testbench moves the model's clock so that D changes 0 or 0.5 ns after the
+machine's rising edge. At 0 ns both events fall in the same time step, and
+Icarus updates D after the machine's rising-edge processes have run, so that
+case alone cannot tell a rising-edge capture from the falling-edge one. The
+input delay in the flow covers the real margin.
+
+``make logic`` runs the testbench once for each case below, each on its own
+model parameters, then the reset test. The trip points of a passing code sit
+on the taps, and those of a failing code sit 30 mV high, so both known levels
+read 3 LSB low.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Codes that pass
+     - Expected result
+   * - ``margin``
+     - 011 to 000
+     - 010 locked
+   * - ``no_margin``
+     - 000
+     - 000 locked, no_margin asserted
+   * - ``failed``
+     - none
+     - 000 locked, failed asserted
+   * - ``code_alias``
+     - trips of 101 moved by 20 mV
+     - codes 110 and 111 read as 101 at five inputs
+   * - ``restart``
+     - 100 to 000
+     - 011 locked twice, a start while busy changes nothing
+   * - ``single_miss``
+     - all, one sample at 101 driven 3 LSB high
+     - 011 locked
+   * - ``done_bound``
+     - 000
+     - done within 3481 cycles
+   * - ``d_delay_0ns``, ``d_delay_0p5ns``
+     - 011 to 000, D 0 or 0.5 ns after the edge
+     - 010 locked
+
+``make flow`` takes the machine through the stock OpenROAD flow at 4 ns and
+times the routed design in OpenSTA with the slow (1.08 V, 125 C) and fast
+(1.32 V, -40 C) Liberty of the kit, a 5 % early and late derate on cells and
+nets, and the flow's one RCX extraction for both corners. The input delay on
+adc_code is 0.5 ns after the rising edge, which covers the D delays that the
+testbench sweeps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Slow
+     - Fast
+   * - Setup slack
+     - 0.585 ns
+     - 1.537 ns
+   * - Hold slack
+     - 0.224 ns
+     - 0.094 ns
+   * - Routing violations
+     - 0
+     -
+
+The flow takes 2 to 3 minutes on this machine and the logic benches about
+50 seconds, most of it in the model's noise draws.
+
+Real-number model
+-----------------
+
+``model/cerise_flash.sv`` decides each comparator at the rising edge as
+sign(VIN - trip + noise) when the time since VIN last changed covers the
+comparator's delay for the code and the overdrive, and otherwise keeps the
+earlier decision. The thermometer code goes through the encoder's one-hot
+gating and ROM table with the transistors' latency. Its noise is an estimate
+from a .noise run of one slice, referred to the input by the low-frequency
+gain, because ngspice has no periodic noise analysis.
+
+``benches/model.py`` makes every parameter in the same run at the corner of
+the run: the 31 DC trip points at each code on nominal devices and with the
+kit's mismatch at seed 1, the delay against code and overdrive from step runs
+of one slice (the worse direction), and the noise estimate. It then runs the
+ENOB sine (1024 points, 41 cycles, 250 MS/s, code 000, seed-1 trips), the
+350 MS/s ramp on nominal trips and the calibration on the model, in Icarus
+and in Verilator, and stops if the two disagree in any sample.
+
+The model shows these things about the transistors (``model`` bench at each
+corner, schematic):
+
+* The comparator decides down much more slowly than up. At code 000 and
+  10 mV of overdrive the up step takes 0.33 to 0.48 ns and the down step
+  1.05 to 1.43 ns, and at 1 to 2 mV the down step takes 2.4 to 4.6 ns. When
+  the reset is released OUT starts above REF, so a down decision must undo
+  that first (see ``clocked_trip`` in ``signoff/pending``).
+* At 250 MS/s only code 000 passes the level test at typical and fast, so the
+  machine locks 000 with no_margin set. At slow code 001 passes as well and
+  the machine locks 000 after the margin step. At 10 MS/s every code passes
+  and the machine locks 100 at every corner.
+* At the fast corner the 350 MS/s ramp misses code 31 (a stretch row),
+  because the down step near 8 mV of overdrive takes about 1.7 ns against a
+  half period of 1.43 ns.
+* The seed-1 offsets grow from 2.33 mV rms at code 000 to 2.7 to 2.9 mV at
+  code 101, the trend of case S1 in the design review.
+
+The model counts settling time from the last change of VIN, so a level that
+is held for several cycles builds up time, while the reset comparator gets
+one track phase a cycle. This makes the level test on the model kinder than
+the transistors for repeated levels, and it is listed in ``signoff/pending``.
+
+Agreement with the transistors
+------------------------------
+
+``benches/agreement.py`` runs the 96-sample sine at 13.02 MHz on the whole
+converter and on the model with the nominal parameters of the same run. The
+first run gave an ENOB of 4.057 bits on the transistors and 5.144 bits on
+the model, an error of 1.088 bits against 0.3 (typical, schematic). 51 of
+the 96 codes differ. A 52 ns scratch run of the converter showed the cause:
+the comparators kick taps 12, 16 and 20 by up to about 120 mV while CLK is
+high, and the taps are still 10 to 25 mV off at the next rising edge, by an
+amount that depends on the last input. Each code then lies near the average
+of the ideal codes of the last two samples. The ramp's 3.3 mV steps hide
+this. The model takes DC trip points and a slice whose tap has its own
+source, so it cannot show it. An ideal 5-bit quantiser gives 4.75 bits on
+this record and 5.17 bits at other phases of the sine, so the short record
+alone moves by about 0.4 bits with phase.
+
+Taps with less impedance (decoupling on each tap or a ladder with more
+current) or a comparator that kicks the tap less are the fixes. Neither has
+been tried yet.
+
 Design failures
 ---------------
 
@@ -520,6 +668,19 @@ The word eq in ngspice expressions
     A scratch ``wrdata`` and a ``meas`` on ``v(eq)`` stopped with a syntax
     error, because ``eq`` is a comparison operator in ngspice's expression
     parser. The benches never probe the EQ net by name.
+
+Half-period path in the calibration logic
+    The first machine compared the falling-edge copy of D directly and
+    decided on the next rising edge. The flow then gave -0.89 ns of setup
+    slack at the slow corner, because the comparison, the decision and the
+    counter's next state had to fit in half a period. The rising-edge copy
+    of D gives them a whole period (0.585 ns of slack).
+
+A case statement on strings in Icarus
+    The testbench first picked its scenario with a ``case`` on a string
+    plusarg, and Icarus ran the first branch for every name, so every case
+    was judged against the first one's results. An ``if`` chain of string
+    comparisons picks it now.
 
 Open rows and their attempts
 ----------------------------
