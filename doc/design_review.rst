@@ -95,7 +95,7 @@ First review
      - blocks on an unlucky seed
      - A locked code fails only where its ramp misses a code that code 000's
        ramp does not; the 350 MS/s ramp uses nominal trip points.
-     - model bench (pending)
+     - ``model`` bench (``calibration_failures``)
    * - R12
      - Six codes of 48 samples in one run cost 20 to 30 minutes.
      - costs margin
@@ -140,8 +140,8 @@ Second review
        every code.
      - ``offset_sigma_code101``, a row of the project's own (40 samples at
        code 101); ``ramp125`` at code 011, whose miss shows the trip points
-       moving with the code (design notes); trip points per code in the model
-       bench (pending)
+       moving with the code (design notes); trip points per code and the
+       10 MS/s calibration in the ``model`` bench
    * - S2
      - When no code passes, the machine locks 000 with failed set. The
        listed checks then compare code 000's ramp with itself and find no
@@ -150,7 +150,7 @@ Second review
      - A calibration that ends with failed set counts as a failure at every
        corner, and the locked code's ramp with nominal devices must hit all
        32 codes.
-     - model bench (pending)
+     - ``model`` bench (``calibration_failures``)
 
 Review of the first cut
 -----------------------

@@ -29,10 +29,14 @@ tail current follows the PMOS threshold across corners.
 
 ## Results
 
+The datasheet, `doc/datasheet.rst`, gives the pins, the power and rate for
+each bias code, the calibration procedure and the layout.
+
 The figures below come from one `.ci/run` on a clean clone of the release
 commit, which ran `signoff run` on both configurations in `signoff/`. In
 `signoff/cerise_flash.toml` the converter is simulated on the schematic
-(hand-written netlists with junction areas). `signoff/slice.toml` extracts
+(hand-written netlists with junction areas), and the model takes its
+parameters from schematic block runs at each corner. `signoff/slice.toml` extracts
 the drawn slice with Magic and simulates it alone. The offset rows use the
 kit's mismatch models with fixed seeds. What is open, and why, stands in
 `signoff/pending` and `doc/design_notes.rst`.
@@ -54,7 +58,16 @@ kit's mismatch models with fixed seeds. What is open, and why, stands in
 | Node b before a step, from its balance level (own row) | 150 mV | 6.2, 8.2, 6.3 mV | typical, slow, fast | `delay`, schematic | met |
 | Headroom of M5, M2 and MC at taps 1 and 31 (own row) | 50 mV | 64, 69, 21.5 mV | typical, slow, fast | `headroom`, schematic | open |
 | VBIAS settling, 000 to 101 and back (own row) | 1 us | 0.67, 0.78, 0.58 us | typical, slow, fast | `bias_settle`, schematic | met |
-| ENOB, calibration, agreement, logic, flow | | not built yet | | | open |
+| ENOB, sine near 10 MHz, code 000, seed-1 offsets | 4.2 bits | 4.613, 4.642, 4.547 bits | typical, slow, fast | `model`, model with parameters from schematic block runs | met |
+| Calibration on the model: failed checks | 0 | 0, 0, 0 | typical, slow, fast | `model`, model and `rtl/cal_fsm.sv` | met |
+| Ramp at 350 MS/s, code 000: missing codes (stretch) | 0 | 0, 0, 1 | typical, slow, fast | `model`, nominal trip points | missed at fast (stretch) |
+| Agreement, 96-sample sine: \|ENOB model - ENOB transistors\| | 0.3 bits | 1.088 bits (4.057 transistors, 5.144 model) | typical | `agreement`, schematic and model | open |
+| Calibration logic bench on the model: failed checks | 0 | 0 | typical | `logic`, RTL in Icarus | met |
+| Calibration logic reset test: unknown outputs | 0 | 0 | typical | `logic`, RTL in Icarus | met |
+| Flow: period, derate | 4.0 ns, 5 % | 4.0 ns, 5 % | | `flow`, routed netlist | met |
+| Flow: setup and hold slack, slow | 0 ns | 0.585, 0.224 ns | slow Liberty | `flow`, routed netlist | met |
+| Flow: setup and hold slack, fast | 0 ns | 1.537, 0.094 ns | fast Liberty | `flow`, routed netlist | met |
+| Flow: routing violations | 0 | 0 | | `flow` | met |
 
 Power per bias code at 250 MS/s, typical, full-scale sine (`power` and
 `power_sweep`, schematic, same run):
