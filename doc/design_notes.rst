@@ -889,7 +889,12 @@ Run times
 From the clean-clone sign-off run whose figures are in the README, one
 ngspice thread each, schematic. The whole of ``.ci/run`` took 17 min 26 s
 on 8 cores. The run of the compact slice's release took 19 min 48 s, while a
-``make drawn`` run and two other jobs shared the cores.
+``make drawn`` run and two other jobs shared the cores. With the model, the
+agreement, the logic and the flow benches and their two faults, ``.ci/run``
+took 27 min 54 s on 8 cores with nothing else running. The agreement bench
+(about 12 minutes for its 96-sample transient) and the three corners of the
+model bench under the input-pair fault (338 s for the faults together) are
+the new long parts, so the 30-minute aim has little margin left.
 
 .. list-table::
    :header-rows: 1
