@@ -242,13 +242,9 @@ def run_bench(run_dir, header, netlist, vdd, corner):
 
 def main():
     try:
-        run_dir = Path(os.environ["SIGNOFF_DIR"]).resolve()
-        header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
-        netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        corner = os.environ.get("SIGNOFF_CORNER", "unnamed")
-    except (KeyError, ValueError) as error:
-        print(f"agreement: error: run this bench from signoff ({error})", file=sys.stderr)
+        run_dir, header, netlist, vdd, corner = model_bench.signoff_environment()
+    except BenchError as error:
+        print(f"agreement: error: {error}", file=sys.stderr)
         return 1
     if os.environ.get("SIGNOFF_SEED"):
         print("agreement: error: the bench runs on nominal devices; run it without samples",

@@ -457,15 +457,23 @@ def direct_level_tests(simulators, run_dir, label, params, period_ps, dwells):
 
 # bench
 
+def signoff_environment():
+    """Run folder, model header, netlist, supply and corner that signoff passes."""
+    try:
+        return (Path(os.environ["SIGNOFF_DIR"]).resolve(),
+                Path(os.environ["SIGNOFF_HEADER"]).resolve(),
+                Path(os.environ["SIGNOFF_NETLIST"]).resolve(),
+                float(os.environ["SIGNOFF_VDD"]),
+                os.environ.get("SIGNOFF_CORNER", "unnamed"))
+    except (KeyError, ValueError) as error:
+        raise BenchError(f"run this bench from signoff ({error})") from None
+
+
 def main():
     try:
-        run_dir = Path(os.environ["SIGNOFF_DIR"]).resolve()
-        header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
-        netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        corner = os.environ.get("SIGNOFF_CORNER", "unnamed")
-    except (KeyError, ValueError) as error:
-        print(f"model: error: run this bench from signoff ({error})", file=sys.stderr)
+        run_dir, header, netlist, vdd, corner = signoff_environment()
+    except BenchError as error:
+        print(f"model: error: {error}", file=sys.stderr)
         return 1
     if os.environ.get("SIGNOFF_SEED"):
         print("model: error: the bench sets its own mismatch seed; run it without samples",

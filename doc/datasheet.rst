@@ -33,7 +33,8 @@ Block diagram
 Each slice holds a comparator (PMOS pair with NMOS diode loads, a
 common-source stage, a source follower), a regenerative latch with an SR
 stage that holds T and TB for a whole cycle, and one segment of the rppd
-reference ladder. The comparator is reset every cycle and tracks VIN while
+reference ladder, whose tap carries 2.06 pF of MIM against the kick of the
+comparators' inputs. The comparator is reset every cycle and tracks VIN while
 CLK is low. The rising edge of CLK fires the latches, the encoder turns the
 thermometer code into binary through one-hot gating and a precharged NOR ROM,
 and the register puts D out one cycle later.
@@ -116,7 +117,7 @@ Power at 250 MS/s with a full-scale sine, from the ``power`` and
 writes this table and the plot below with ``scripts/power_table.py``). Power
 counts VDD and the net power that VREFP and VREFN deliver. The specification
 sets the 5 mW limit and the 3x ratio of code 000 over code 101 at the typical
-corner, where they are met (4.83 mW and 3.09x). At the fast corner code 000
+corner, where they are met (4.84 mW and 3.10x). At the fast corner code 000
 draws 6.0 mW.
 
 .. list-table::
@@ -127,29 +128,29 @@ draws 6.0 mW.
      - Slow (mW)
      - Fast (mW)
    * - 000
-     - 4.83
-     - 4.01
-     - 6.00
+     - 4.84
+     - 3.99
+     - 6.01
    * - 001
-     - 2.78
+     - 2.79
      - 2.34
-     - 3.45
+     - 3.46
    * - 010
      - 2.15
-     - 1.79
-     - 2.67
+     - 1.80
+     - 2.68
    * - 011
      - 1.82
-     - 1.51
+     - 1.50
      - 2.30
    * - 100
-     - 1.67
-     - 1.33
+     - 1.68
+     - 1.34
      - 2.16
    * - 101
-     - 1.57
-     - 1.22
-     - 2.15
+     - 1.56
+     - 1.21
+     - 2.13
 
 .. image:: power_per_code.png
 
@@ -201,10 +202,11 @@ and fast, and codes 000 and 001 at slow, and at 10 MS/s every code passes at
 every corner, so the calibration locks 000 at 250 MS/s (with no_margin set
 at typical and fast) and 100 at 10 MS/s. The model's ENOB at 250 MS/s and
 code 000 with the seed-1 offsets is 4.61, 4.64 and 4.55 bits at typical,
-slow and fast (limit 4.2). The same sine on the transistors is not yet
-matched by the model: the agreement bench gives 4.06 bits on the
-transistors against 5.14 on the model at typical (see the design notes,
-Agreement with the transistors).
+slow and fast (limit 4.2). On a 96-sample sine at 13.02 MHz and code 000
+the ``agreement`` bench gives 5.071 bits on the transistors and 5.144 bits
+on the model with nominal trip points at typical, 0.073 bits apart (limit
+0.3); the taps' decoupling is what brings the two together (see the design
+notes, Agreement with the transistors).
 
 Calibration
 -----------
@@ -288,6 +290,9 @@ between them and 0.6 um beside them, cover 428 um2, so the slice packs them
 at 5.5 times their own area. At that factor the encoder (with its five
 sg13g2_dfrbpq_1 registers of 49 um2 each), the clock driver, the bias ladder
 and the bias mux take about 13,300 um2, and the 50 by 50 um cmim that
-decouples VBIAS about 2,700 um2 with its spacing. The whole macro is then
+decouples VBIAS about 2,700 um2 with its spacing. The 2.06 pF MIM cap on
+each ladder tap (37 by 37 um) is meant to sit over its own slice, which uses
+no metal above Metal4, so it is counted in the column's area; it is not
+drawn. The whole macro is then
 about 89,000 um2 (0.09 mm2). This estimate has no limit and no run behind
 it beyond the slice's own area figure.

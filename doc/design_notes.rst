@@ -268,11 +268,11 @@ code 101 offset row that the schematic meets.
    * - ``power_code000`` (mW)
      - 5.46
      - 5.34
-     - 4.83
+     - 4.84
    * - ``power_ratio``
      - 2.69
      - 2.56
-     - 3.09
+     - 3.10
    * - ``ramp_typical_missing``, ``ramp_typical_order``
      - 0, 0
      - 0, 0
@@ -426,10 +426,17 @@ corner, schematic):
 * The seed-1 offsets grow from 2.33 mV rms at code 000 to 2.7 to 2.9 mV at
   code 101, the trend of case S1 in the design review.
 
-The model counts settling time from the last change of VIN, so a level that
-is held for several cycles builds up time, while the reset comparator gets
-one track phase a cycle. This makes the level test on the model kinder than
-the transistors for repeated levels, and it is listed in ``signoff/pending``.
+The comparator's settling restarts at every falling edge of the clock: EQ
+holds it in reset from just after the strobe until just after the falling
+edge, so the model counts the time to the strobe from the later of the
+falling edge and the last change of VIN. A level that is held for many
+cycles therefore gets one low phase a cycle, as on the transistors. The
+delay table comes from steps at the falling edge, so it holds the reset's
+own 0.4 ns. The first model counted only from the last change of VIN, which
+made the level test kinder than the transistors for held levels. With the
+change the ``model`` bench gave the same figures, level tests and locked
+codes as before at all three corners (schematic, with the tap decoupling
+below).
 
 Agreement with the transistors
 ------------------------------
@@ -437,20 +444,63 @@ Agreement with the transistors
 ``benches/agreement.py`` runs the 96-sample sine at 13.02 MHz on the whole
 converter and on the model with the nominal parameters of the same run. The
 first run gave an ENOB of 4.057 bits on the transistors and 5.144 bits on
-the model, an error of 1.088 bits against 0.3 (typical, schematic). 51 of
-the 96 codes differ. A 52 ns scratch run of the converter showed the cause:
-the comparators kick taps 12, 16 and 20 by up to about 120 mV while CLK is
-high, and the taps are still 10 to 25 mV off at the next rising edge, by an
-amount that depends on the last input. Each code then lies near the average
-of the ideal codes of the last two samples. The ramp's 3.3 mV steps hide
-this. The model takes DC trip points and a slice whose tap has its own
-source, so it cannot show it. An ideal 5-bit quantiser gives 4.75 bits on
-this record and 5.17 bits at other phases of the sine, so the short record
-alone moves by about 0.4 bits with phase.
+the model, an error of 1.088 bits against 0.3 (typical, schematic), with 51
+of the 96 codes different. Each transistor code lay near the average of the
+ideal codes of the last two samples.
 
-Taps with less impedance (decoupling on each tap or a ladder with more
-current) or a comparator that kicks the tap less are the fixes. Neither has
-been tried yet.
+The cause was the ladder. A scratch run of the same sine that saved the taps
+showed every VIN step moving the taps by about half the step: the pair's
+common source follows VIN on the comparators below it, and the gate
+capacitance of M1 (40/0.5 um) and of the cascode carries that onto the tap.
+At mid-scale the ladder's Thevenin resistance is about 800 ohm and each tap
+carries about 0.2 pF, so the kick had not settled by the next strobe: tap 16
+was 20 mV low to 71 mV high at the strobes, tap 4 up to 45 mV high. The
+model takes DC trip points and a slice whose tap has its own source, so it
+could not show this.
+
+Scratch runs of the agreement sine (typical, schematic, one thread each):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Taps
+     - ENOB on the transistors
+     - Tap 16 at the strobes, from its DC value
+   * - as first built
+     - 4.057 bits
+     - -20.2 to 71.4 mV
+   * - ideal sources on every tap
+     - 4.923 bits
+     - 0
+   * - ladder at half the resistance (200 uA)
+     - 4.488 bits
+     - -9.0 to 45.4 mV
+   * - 1.0 pF of MIM on each tap
+     - 4.719 bits
+     - -11.3 to 11.8 mV
+   * - 2.06 pF of MIM on each tap
+     - 5.071 bits
+     - -7.0 to 8.6 mV
+   * - 3.0 pF of MIM on each tap
+     - 5.054 bits
+     - -5.0 to 6.7 mV
+   * - half the resistance and 1.0 pF
+     - 5.080 bits
+     - -8.0 to 7.8 mV
+
+The top level now puts 2.06 pF of MIM (37 by 37 um) on each tap. The slice
+uses no metal above Metal4, so the cap can sit between Metal5 and TopMetal1
+over its own slice (1369 of the slice's 2348 um2) and add no area; it is
+not drawn yet. It draws no current, where the stiffer ladder would add
+32 uW to both ends of the power ratio. The ``agreement``
+bench then gives 5.071 bits on the transistors and 5.144 bits on the model,
+an error of 0.073 bits (typical, schematic). 3 pF gives no more on this
+record. An ideal 5-bit quantiser gives 4.75 bits on this record and
+5.17 bits at other phases of the sine, so the short record alone moves by
+about 0.4 bits with phase; the remaining tap error of up to 9 mV is what a
+longer record would show next. The offset, delay and headroom benches drive
+their tap from a source through 10 or 100 ohm, which is nearer to the
+decoupled tap than to the bare one.
 
 Design failures
 ---------------
@@ -682,6 +732,14 @@ A case statement on strings in Icarus
     was judged against the first one's results. An ``if`` chain of string
     comparisons picks it now.
 
+Ladder taps kicked by the input
+    The first converter gave 4.06 bits on the agreement sine against 5.14 on
+    the model. Each VIN step moved the taps by about half the step through
+    the pair's common source and M1's gate, and the 800 ohm ladder had not
+    settled them by the next strobe (up to 71 mV off at tap 16). 2.06 pF of
+    MIM on each tap, over its slice, brings this under 9 mV and the ENOB to
+    5.07 bits (see Agreement with the transistors).
+
 Open rows and their attempts
 ----------------------------
 
@@ -852,27 +910,27 @@ sign-off run in the README (typical, 250 MS/s, full-scale sine, schematic).
      - Code 000 (mW)
      - Code 101 (mW)
    * - 31 slices (comparator and latch)
-     - 4.014
-     - 0.726
+     - 4.016
+     - 0.727
    * - Clock driver
      - 0.523
      - 0.531
    * - Encoder
-     - 0.230
-     - 0.241
+     - 0.236
+     - 0.238
    * - Bias ladder and mux
      - 0.036
      - 0.037
    * - Reference ladder
-     - 0.031
-     - 0.031
+     - 0.032
+     - 0.032
    * - Whole converter
-     - 4.835
-     - 1.565
+     - 4.844
+     - 1.564
 
 About 0.84 mW does not scale with the code. Removing the latch replicas of
 the first cut took 0.3 mW out of it, and the clock driver, which now also
-makes EQ and the latch pulse, is the largest part left. The ratio of 3.09 has
+makes EQ and the latch pulse, is the largest part left. The ratio of 3.10 has
 little margin, so any fixed power that the drawn latch adds costs the row
 (see Drawn slice in the converter).
 

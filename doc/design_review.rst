@@ -64,7 +64,7 @@ First review
      - 50 mV of margin on VSD5 and on the pair's VSD at taps 1 and 31; the
        pair's n-well is tied to its source. The first cut reaches 48 mV at
        two of them (design notes).
-     - ``trip`` prints both margins at every corner; crossing runs (pending)
+     - ``headroom`` at every corner; ``make crossings``
    * - R7
      - At ss, -40 C, 1.14 V a transmission gate passing 0.46 to 0.66 V barely
        conducts, so VBIAS settles slowly.
@@ -77,18 +77,18 @@ First review
      - blocks
      - adc_code is registered on the falling edge, with an input delay in the
        flow.
-     - calibration logic and flow (pending)
+     - ``logic`` and ``flow``
    * - R9
      - LATENCY is three cycles, and a plain toggle hides a latency off by two.
      - blocks
      - LATENCY = 3, with a pseudo-random level sequence.
-     - calibration logic bench (pending)
+     - ``logic``
    * - R10
      - A done bound of 6 x (256 + 64 + LATENCY) leaves no cycles for the
        machine itself.
      - blocks
      - The bound comes from the state sequence of the RTL.
-     - calibration logic bench (pending)
+     - ``logic``
    * - R11
      - With 2 mV offsets about 8 % of seeds give a code narrower than the
        ramp step, which code 000 misses too.
@@ -108,12 +108,13 @@ First review
      - blocks the faults check
      - The layout script reads sizes from ``circuits/``; ``delay`` prints the
        window length when OUT never crosses.
-     - ``delay`` (window); drawn slice and planted faults (pending)
+     - ``delay`` (window); ``delay`` of ``signoff/slice.toml`` and the four
+       planted faults
    * - R14
      - 13.0 MHz is not coherent with 96 samples at 250 MS/s.
      - minor
      - 13.02 MHz (5 cycles in 96 samples).
-     - agreement bench (pending)
+     - ``agreement``
 
 Second review
 -------------
@@ -321,3 +322,31 @@ grids per cycle, and the benches at the corners and crossings.
      - minor
      - The design notes and the comments were corrected.
      - none
+
+Fault found by the agreement bench
+----------------------------------
+
+The first run of the ``agreement`` bench on the whole converter was read as
+a review case: a scratch run of its sine saved the ladder taps at every
+strobe.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A1
+     - The agreement sine gave 4.06 bits on the transistors against 5.14 on
+       the model. Every VIN step moved the ladder taps by about half the
+       step through the pair's common source and the gates of M1 and the
+       cascode, and at mid-scale the ladder (about 800 ohm) had not settled
+       them by the next strobe; the model, with DC trip points, cannot show
+       this.
+     - blocks
+     - 2.06 pF of MIM on each tap in the top level, over its slice; the
+       design notes compare it with a ladder of half the resistance.
+     - ``agreement``

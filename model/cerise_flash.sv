@@ -27,6 +27,7 @@ module cerise_flash_model (
 
   // converter state
   realtime vin_changed;
+  realtime released;
   logic [SLICES:1] thermometer;
 
   function automatic string strip_comment(input string line);
@@ -171,6 +172,8 @@ module cerise_flash_model (
     read_params(path);
     thermometer = '0;
     d = '0;
+    vin_changed = 0.0;
+    released = 0.0;
   end
 
   // Wait for each change explicitly: Verilator takes always @(vin) as
@@ -178,6 +181,16 @@ module cerise_flash_model (
   always begin
     @(vin);
     vin_changed = $realtime;
+  end
+
+  // EQ holds every comparator in reset from just after the strobe until just
+  // after the falling edge, so each one settles afresh every cycle: a level
+  // held for many cycles gets one low phase, as on the transistors. The
+  // delay table is measured from a step at the falling edge, so it holds the
+  // reset's own delay.
+  always begin
+    @(negedge clk);
+    released = $realtime;
   end
 
   always @(posedge clk) begin
@@ -194,7 +207,7 @@ module cerise_flash_model (
     // An unknown code, as before a reset reaches the bias mux, leaves every
     // comparator holding its decision.
     volts = $bitstoreal(vin);
-    settled_ns = $realtime - vin_changed;
+    settled_ns = $realtime - ((vin_changed > released) ? vin_changed : released);
     c = (code > 3'd5) ? 5 : int'(code);
     for (int k = 1; k <= SLICES; k++) begin
       difference = volts - trip[c][k] + 1.0e-3 * noise_mv * normal();

@@ -4,6 +4,9 @@ import math
 
 import numpy as np
 
+import wrdata
+from wrdata import MeasurementError
+
 # a decision counts once OUT - REF has passed the latch's 1 mV for good
 DECISION_MARGIN = 1e-3
 # input steps take 0.2 ns, and a delay runs from the step's midpoint
@@ -13,47 +16,10 @@ WINDOW_GUARD = 0.01e-9
 DECISION_READ = 1.5e-9
 
 
-class MeasurementError(Exception):
-    pass
-
-
 def read_wrdata(path, vectors):
-    """Return the scale and the vectors (one row each) of an ngspice wrdata file."""
-    columns = 2 * vectors
-    rows = []
-    try:
-        with open(path, encoding="ascii", errors="replace") as handle:
-            lines = handle.readlines()
-    except OSError as error:
-        raise MeasurementError(f"cannot read {path}: {error.strerror}") from None
-
-    for number, line in enumerate(lines, start=1):
-        fields = line.split()
-        if not fields:
-            continue
-        if len(fields) != columns:
-            raise MeasurementError(
-                f"{path}:{number}: expected {columns} numbers, found {len(fields)} fields")
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            raise MeasurementError(f"{path}:{number}: not a number in {line.strip()!r}") from None
-        if not all(math.isfinite(value) for value in values):
-            raise MeasurementError(f"{path}:{number}: NaN or infinite value")
-        rows.append(values)
-
-    if len(rows) < 2:
-        raise MeasurementError(f"{path}: too few data lines ({len(rows)})")
-    table = np.array(rows)
-
-    # Check that every vector shares the first scale column
-    scale = table[:, 0]
-    for column in range(2, columns, 2):
-        if not np.allclose(table[:, column], scale, rtol=1e-9, atol=1e-18):
-            raise MeasurementError(f"{path}: scale column {column + 1} differs from column 1")
-    if np.any(np.diff(scale) <= 0):
-        raise MeasurementError(f"{path}: scale is not increasing")
-    return scale, table[:, 1::2].T
+    """Return the scale and the vectors (one row each) of an ngspice wrdata file
+    whose scale rises strictly."""
+    return wrdata.read(path, vectors, strictly_rising=True)
 
 
 def rising_crossing(x, y, bounded=False):

@@ -8,14 +8,13 @@ import sys
 
 import numpy as np
 
+import wrdata
+from wrdata import MeasurementError
+
 COLUMNS = 12
 BITS = 5
 CODES = 1 << BITS
 UNDECIDED_FRACTION = 0.10
-
-
-class MeasurementError(Exception):
-    pass
 
 
 def progress(message):
@@ -24,43 +23,8 @@ def progress(message):
 
 def parse_ramp(path):
     """Return time, clk and the D bits (LSB first) from a wrdata file."""
-    rows = []
-    try:
-        with open(path, encoding="ascii", errors="replace") as handle:
-            lines = handle.readlines()
-    except OSError as error:
-        raise MeasurementError(f"cannot read {path}: {error.strerror}") from None
-
-    for number, line in enumerate(lines, start=1):
-        fields = line.split()
-        if not fields:
-            continue
-        if len(fields) != COLUMNS:
-            raise MeasurementError(
-                f"{path}:{number}: expected {COLUMNS} numbers, found {len(fields)} fields")
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            raise MeasurementError(f"{path}:{number}: not a number in {line.strip()!r}") from None
-        if not all(math.isfinite(value) for value in values):
-            raise MeasurementError(f"{path}:{number}: NaN or infinite value")
-        rows.append(values)
-
-    if len(rows) < 2:
-        raise MeasurementError(f"{path}: too few data lines ({len(rows)})")
-    table = np.array(rows)
-
-    # Check that every vector shares the first time column
-    time = table[:, 0]
-    for column in range(2, COLUMNS, 2):
-        if not np.allclose(table[:, column], time, rtol=1e-9, atol=1e-18):
-            raise MeasurementError(f"{path}: time column {column + 1} differs from column 1")
-    if np.any(np.diff(time) < 0):
-        raise MeasurementError(f"{path}: time is not increasing")
-
-    clk = table[:, 1]
-    bits = table[:, 3:COLUMNS:2].T
-    return time, clk, bits
+    time, vectors = wrdata.read(path, COLUMNS // 2, strictly_rising=False)
+    return time, vectors[0], vectors[1:]
 
 
 def falling_edges(time, clk, vdd):

@@ -87,22 +87,28 @@ def test_code_selects_its_trip_points(bench, tmp_path):
 
 
 def test_slow_comparator_keeps_its_decision(bench, tmp_path):
-    # 3 ns against 2 ns from each change to the strobe
+    # 3 ns against the 2 ns low phase at 250 MS/s: no comparator decides, and
+    # holding a level does not add up time, since the reset starts every cycle
+    # afresh; the 4 ns low phase at 125 MS/s is long enough
     slow = {0: [(1, 3.0), (30, 3.0)]}
-    samples = [(0.205, 0), (0.205, 0), (0.255, 0), (0.305, 0), (0.305, 0)]
+    samples = [(0.205, 0), (0.205, 0), (0.205, 0), (0.305, 0), (0.305, 0)]
     codes = simulate(bench, tmp_path, params_text(delays=slow), samples)
-    print("codes", codes)
-    assert codes == [0, 10, 10, 10, 20]
+    print("codes at 250 MS/s", codes)
+    assert codes == [0, 0, 0, 0, 0]
+    codes = simulate(bench, tmp_path, params_text(delays=slow), samples, period_ps=8000)
+    print("codes at 125 MS/s", codes)
+    assert codes == [10, 10, 10, 20, 20]
 
 
 def test_delay_follows_the_overdrive(bench, tmp_path):
-    # 2 ns after a change only comparators 16.7 mV or more from VIN decide: at 0.205 V
-    # comparators 1 to 8 go high and 9 to 11 keep their low, at 0.255 V 14 and 15 do
+    # 2 ns after the falling edge only comparators 16.7 mV or more from VIN decide,
+    # in every cycle: at 0.205 V comparators 1 to 8 go high and 9 to 11 keep their
+    # low, at 0.255 V 9 to 13 go high and 14 and 15 keep their low
     table = {0: [(10, 3.0), (20, 1.5)]}
     samples = [(0.205, 0), (0.205, 0), (0.255, 0), (0.255, 0)]
     codes = simulate(bench, tmp_path, params_text(delays=table), samples)
     print("codes", codes)
-    assert codes == [8, 10, 13, 15]
+    assert codes == [8, 8, 13, 13]
 
 
 def test_noise_has_the_given_sigma(bench, tmp_path):
