@@ -495,9 +495,10 @@ not drawn yet. It draws no current, where the stiffer ladder would add
 32 uW to both ends of the power ratio. The ``agreement``
 bench then gives 5.071 bits on the transistors and 5.144 bits on the model,
 an error of 0.073 bits (typical, schematic). 3 pF gives no more on this
-record. An ideal 5-bit quantiser gives 4.75 bits on this record and
-5.17 bits at other phases of the sine, so the short record alone moves by
-about 0.4 bits with phase; the remaining tap error of up to 9 mV is what a
+record. An ideal 5-bit quantiser with its thresholds on the taps gives
+4.74 bits on this record and 5.17 bits with the sine moved by a tenth or a
+half of a sample (``scripts/enob.py`` on the quantised samples), so the
+short record alone moves by about 0.4 bits with phase; the remaining tap error of up to 9 mV is what a
 longer record would show next. The offset, delay and headroom benches drive
 their tap from a source through 10 or 100 ohm, which is nearer to the
 decoupled tap than to the bare one.
@@ -952,7 +953,8 @@ agreement, the logic and the flow benches and their two faults, ``.ci/run``
 took 27 min 54 s on 8 cores with nothing else running. The agreement bench
 (about 12 minutes for its 96-sample transient) and the three corners of the
 model bench under the input-pair fault (338 s for the faults together) are
-the new long parts, so the 30-minute aim has little margin left.
+the new long parts, so the 30-minute aim has little margin left. With the
+taps decoupled, ``.ci/run`` on a clean clone took 27 min 3 s on 8 cores.
 
 .. list-table::
    :header-rows: 1

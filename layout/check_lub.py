@@ -4,9 +4,10 @@
 import argparse
 import math
 import sys
-from pathlib import Path
 
 import klayout.db as db
+
+from gds_cell import LayoutError, flat_region, load_cell
 
 # SG13G2 layers (layer, datatype)
 ACTIV = (1, 0)
@@ -26,42 +27,8 @@ DISK_POINTS = 128
 NO_TIE_UM = 1e3
 
 
-class LayoutError(Exception):
-    pass
-
-
 def progress(message):
     print(f"check_lub: {message}", file=sys.stderr)
-
-
-def load_cell(path, cell_name=None):
-    """Read a GDS file and return its layout and the cell to check."""
-    path = Path(path)
-    if not path.is_file():
-        raise LayoutError(f"no such file: {path}")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise LayoutError(f"cannot read {path}: {error}") from None
-
-    if cell_name is not None:
-        cell = layout.cell(cell_name)
-        if cell is None:
-            raise LayoutError(f"{path} has no cell {cell_name}")
-        return layout, cell
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        names = ", ".join(top.name for top in tops) or "none"
-        raise LayoutError(f"{path} has {len(tops)} top cells ({names}), choose one with --cell")
-    return layout, tops[0]
-
-
-def flat_region(layout, cell, layer):
-    index = layout.find_layer(*layer)
-    if index is None:
-        return db.Region()
-    return db.Region(cell.begin_shapes_rec(index))
 
 
 def disk(radius):
