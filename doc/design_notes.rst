@@ -279,8 +279,11 @@ code 101 offset row that the schematic meets.
      - 0, 0
 
 The two drawn columns each come from one ``make drawn`` run of that layout
-(the compact slice is the one in this release). The schematic column comes
-from the sign-off run in the README.
+(the compact slice is the one in this release), made before the ladder taps
+had their decoupling caps; ``make drawn`` has not been run since. The caps
+draw no current and the offset and delay benches drive one slice from a tap
+source, so only the ramp column could move. The schematic column comes from
+the sign-off run in the README.
 
 The compact slice cut the wiring of b, OUT and REF by a third to a half, and
 the comparator's gain at the strobe rose from 2.4 to 2.7 (margin over the
@@ -860,7 +863,9 @@ Crossing runs
 ``make crossings`` runs the shortest bench of each block at the corners where
 the specification's ranges cross, outside CI, from ``crossings/crossings.toml``
 on the schematic. The figures below come from one such run of the design in
-``circuits/``.
+``circuits/``, made before the ladder taps had their decoupling caps; it has
+not been run since. Of its benches only the ramp is a transient of the
+whole converter, so only the ramp column could move.
 
 .. list-table::
    :header-rows: 1

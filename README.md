@@ -80,7 +80,8 @@ The drawn slice passes the kit's DRC and LVS and the project's LU.b and
 wide-metal rule scripts. It is 140.1 by 16.8 um (2348 um2 in the sign-off
 report) with 197.4 fF of extracted wiring, and its picture is
 `doc/slice_layout.png`. Placed in all 31 positions by `make drawn` (outside
-CI, Magic's extraction with the fingers merged), the converter gave 1.05 ns
+CI, Magic's extraction with the fingers merged, run before the ladder taps
+had their decoupling caps), the converter gave 1.05 ns
 delay at slow and a clean ramp at typical, but 5.34 mW at code 000, a ratio
 of 2.56 and offset sigmas of 5.55 and 3.88 mV at codes 000 and 101, so
 `signoff/cerise_flash.toml` keeps the schematic slice (see
