@@ -33,10 +33,10 @@ First review
      - Node B (drains of M6 and M7) rests at a rail before a 100 mV step and
        must travel 0.45 to 0.75 V with a few uA.
      - blocks
-     - Node B carries clamps, and its travel has its own line in the delay
-       budget. The first cut clamps only softly (see the design notes), so the
-       row is open.
-     - ``delay`` prints v(B) before each step
+     - Node B is reset to node A every cycle (V2), so each
+       decision starts from balance. Its distance from balance before a step
+       is the project's row ``b_travel`` (at most 150 mV), met at every corner.
+     - ``delay`` prints v(B) before each step; row ``b_travel``
    * - R3
      - The -90 mV pre-state starves M4, so node A recovers slowly at slow.
      - blocks
@@ -61,9 +61,10 @@ First review
      - At ff, 85 C, 1.14 V the tail leaves saturation at tap 31 and the top
        trip points move apart.
      - costs margin
-     - 50 mV of margin on VSD5 and on the pair's VSD at taps 1 and 31; the
-       pair's n-well is tied to its source. The first cut reaches 48 mV at
-       two of them (design notes).
+     - The project's row ``headroom`` holds the margin of the tail, the pair
+       and the cascode at taps 1 and 31 to 50 mV at every corner; the pair's
+       n-well is tied to its source. The pair has 21.5 mV at tap 1 and the
+       fast corner, so the row stands in ``signoff/pending``.
      - ``headroom`` at every corner; ``make crossings``
    * - R7
      - At ss, -40 C, 1.14 V a transmission gate passing 0.46 to 0.66 V barely
@@ -81,8 +82,10 @@ First review
    * - R9
      - LATENCY is three cycles, and a plain toggle hides a latency off by two.
      - blocks
-     - LATENCY = 3, with a pseudo-random level sequence.
-     - ``logic``
+     - LATENCY = 3, with the level taken from a 7-bit LFSR, restarted at
+       every code.
+     - ``logic``; no case runs the model with its latency changed, so a
+       machine off by one cycle is caught only through the level sequence
    * - R10
      - A done bound of 6 x (256 + 64 + LATENCY) leaves no cycles for the
        machine itself.
@@ -99,8 +102,9 @@ First review
    * - R12
      - Six codes of 48 samples in one run cost 20 to 30 minutes.
      - costs margin
-     - ``power`` runs codes 000 and 101 (24 samples each); ``power_sweep``
-       runs each other code on its own.
+     - ``power`` runs codes 000 and 101 (24 samples each) in about 8
+       minutes, and ``power_sweep`` runs each other code on its own in about
+       4 minutes.
      - run times in the design notes
    * - R13
      - Once the slice is drawn, a circuit fault never reaches the extracted
@@ -238,7 +242,7 @@ grids per cycle, and the benches at the corners and crossings.
      - Severity
      - Fix
      - Covered by
-   * - W1
+   * - C1
      - The latch pulse ended before the SR stage had captured the decision.
        At typical, code 101 and 10 MS/s, T never changed for inputs 20 mV
        either side of the tap although OUT - REF was -117 to +190 mV, and at
@@ -254,7 +258,7 @@ grids per cycle, and the benches at the corners and crossings.
        typical, slow and fast, except 2 mV at code 011 and slow.
      - ``ramp125``; ``offset`` at codes 000 and 101; the staircase runs in
        the design notes
-   * - W2
+   * - C2
      - The offset bench could report a figure for a comparator that does not
        decide. Each probe began from an operating point with no reset, a
        frozen latch returned that first state, and a search that ended at
@@ -266,21 +270,21 @@ grids per cycle, and the benches at the corners and crossings.
        figure when the trip lies at the edge of the range or when two
        decisions of a probe differ more than 1 mV from the trip.
      - ``offset``
-   * - W3
+   * - C3
      - The delay bench judged OUT - REF alone, so a comparator whose latch
        decided wrongly could still report a delay.
      - costs margin
      - The bench reads T after each strobe and reports the window when the
        decision is wrong.
      - ``delay`` (``decision_up_right``, ``decision_down_right``)
-   * - W4
+   * - C4
      - The delay exceeds 1.5 ns on the down step at tap 0.11 V at the fast
        crossings (1.57 ns at ff, 1.14 V, 85 C). The row is set at the slow
        corner, where it is met.
      - costs margin
      - Listed in ``signoff/pending`` as a crossing case with its figure.
      - ``make crossings``
-   * - W5
+   * - C5
      - The clocked trip sits about 3 mV above the DC trip. During the latch
        pulse OUT falls about 0.35 V, and through the follower's gate node B
        falls 46 mV while node A, far more heavily loaded, falls 6 mV, so
@@ -289,7 +293,7 @@ grids per cycle, and the benches at the corners and crossings.
      - Listed in ``signoff/pending``; a second buffer between B and the latch
        would remove it. The offset bench measures the clocked trip.
      - ``offset`` (mean)
-   * - W6
+   * - C6
      - Headroom was printed for M5 and M2 only. At tap 31 and slow M7 has
        34 mV, and at tap 1 and slow M8 and M8R sit at the edge of
        saturation.
@@ -297,7 +301,7 @@ grids per cycle, and the benches at the corners and crossings.
      - The ``headroom`` bench prints the tail, the pair and the cascode at
        taps 1 and 31, and its row holds the smallest to 50 mV.
      - ``headroom``
-   * - W7
+   * - C7
      - Power leaves about 2 % at code 000 (4.90 mW) and 5 % on the ratio
        (3.17), and the part that does not scale with the code is about
        1.4 mW, not 1 mW.
@@ -305,16 +309,16 @@ grids per cycle, and the benches at the corners and crossings.
      - The power bench gives the power by block at codes 000 and 101; the
        design notes carry the table.
      - ``power``
-   * - W8
+   * - C8
      - A latch pulse set in gate delays gives the latch no more time at a
        slower clock, and at 10 MS/s the code 101 row measures mostly the DC
        offset.
      - costs margin
-     - The pulse was lengthened (W1). The row stays at 10 MS/s, the clock at
+     - The pulse was lengthened (C1). The row stays at 10 MS/s, the clock at
        which the calibration tries the low codes; a code-to-rate table with
        offsets at each code's own clock belongs to the datasheet.
      - ``offset_sigma_code101``
-   * - W9
+   * - C9
      - The hand analysis gave the pair term as 0.5 mV (0.70 mV is right) and
        the M5/M7 term as 0.6 mV (0.75 mV), the operating-point table still
        had the first tail currents, and several comments and notes described
@@ -350,3 +354,138 @@ strobe.
      - 2.06 pF of MIM on each tap in the top level, over its slice; the
        design notes compare it with a ladder of half the resistance.
      - ``agreement``
+
+Review of the drawn slice, the model and the datasheet
+------------------------------------------------------
+
+The landed design (the schematic sign-off, the drawn slice alone, the model,
+the calibration logic and the datasheet) was read and rerun from four angles:
+the comparator's offset budget, the drawn slice and its extraction, the model
+with the logic and the agreement, and the converter as a user and an
+integrator meet it. Each finding was seen in a run or a file. Rows marked
+*to come* have their fix planned but not built, and stand in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - Magic's extraction gives one device on each net the net's whole
+       Metal1 area and perimeter as its junction: node a +21.8 fF, n3
+       +13.0 fF, b +5.5 fF and x +14.2 fF that are not drawn (the EQB dummy
+       on node a had as = 19.8 um2 and ps = 256 um). With each device's own
+       area the delay margins at slow rose from 39.3/22.6 to 44.0/25.3 mV.
+     - costs margin
+     - W1_FIX
+     - W1_COVER
+   * - W2
+     - The drawn latch's wiring costs 0.43 mW at every code. The nets that
+       switch each cycle carried 38.9 fF of wiring a slice, because every
+       latch net crossed the 4.76 um channel between the rows. With the
+       drawn slice the converter drew 5.34 mW and a ratio of 2.56.
+     - blocks the drawn slice in the converter
+     - W2_FIX
+     - W2_COVER
+   * - W3
+     - The rows set on extracted slices (``ramp_corners_*``, ``dnl``,
+       ``delay_slow``) were judged on the schematic, and the drawn slice's
+       own delay row stays open because its bench holds the undrawn clock
+       driver, bias ladder and bias mux.
+     - blocks
+     - W3_FIX
+     - W3_COVER
+   * - W4
+     - The 2.06 pF tap caps did not fit as the top level placed them: a 37
+       by 37 um cmim cannot sit beside a 16.76 um pitch, and nothing
+       extracted its coupling to the slice.
+     - blocks the drawn slice
+     - W4_FIX
+     - W4_COVER
+   * - W5
+     - The latch's inputs saw unequal surroundings. OUT and REF carried 4.32
+       and 3.61 fF, CLKL coupled 0.142 fF onto REF and 0.078 fF onto OUT,
+       and the up and down margins differed by 8.4 mV extracted against
+       5.4 mV on the schematic. M5:M7 (14:7 fingers) was not
+       common-centroid, and VIN's gate contacts sat among the pair's drain
+       stubs while TAP's did not.
+     - costs margin
+     - W5_FIX
+     - W5_COVER
+   * - W6
+     - The offset budget's largest term was understated and the latch's
+       second stage left out. Measured referral at typical: M4/M6 at 2.0 mV
+       per mV, 2.55 of the 3.36 mV (53 % of the variance); the latch 33 %
+       (input pair 1.48, MPA/MPB 1.03, MXA/MXB 0.84 mV); the pair 0.69, M5/M7
+       0.93, the followers 0.44 mV. Larger loads at the same W/L were worse.
+       A systematic +2.8 mV from the latch's kick on OUT rides on the sigma.
+     - blocks ``offset_sigma``
+     - To come: the load mirror out of weak inversion with the pair's
+       headroom bought another way, the latch's second stage sized with its
+       input pair, and the budget table in the design notes.
+     - ``offset``, ``offset_drawn``, ``headroom``
+   * - W7
+     - The model's delay table keeps the slower direction at 10 to 30 mV and
+       holds its last row beyond, so the model misses codes 30 and 31 on the
+       125 MS/s ramp at code 011 that the transistors pass, and the
+       datasheet's rate column is 1/(2 x delay at 10 mV).
+     - costs accuracy
+     - To come: up and down tables per code to 300 mV, and the rate table
+       from conversion sweeps of the model checked against transistors.
+     - ``model``
+   * - W8
+     - The model's offsets leave out the latch: the trip deck holds the clock
+       low, so the seed-1 offsets are 2.33 mV rms against 3.36 mV clocked.
+     - costs accuracy
+     - To come: clocked trip points of the slice that the converter uses,
+       with the same seeds.
+     - ``model``
+   * - W9
+     - The 96-sample agreement record cannot resolve 0.3 bit. An ideal 5-bit
+       quantiser on the same sine gives 4.74 bits and both records beat it,
+       and the ideal ranges from 4.56 to 5.17 bits over sub-sample phase and
+       a 5 mV shift. Only code 000 is compared.
+     - costs accuracy
+     - To come: the ideal quantiser's ENOB and the per-sample code
+       differences printed beside the figure, and a second record at code
+       011 and 125 MS/s.
+     - ``agreement``
+   * - W10
+     - The clean-clone CI failed on time on a loaded machine. The ramp bench
+       allowed 20 minutes against 10 to 12 alone, and ``make signoff``
+       stopped before ``signoff/slice.toml`` ran.
+     - blocks landing
+     - W10_FIX
+     - W10_COVER
+   * - W11
+     - The ladder taps dip when the clock starts: at mid-scale tap 16 fell
+       from 0.2600 to 0.2529 V within two cycles and recovered with a time
+       constant near 20 ns, and D read 16 for 15 at 10, 14 and 18 ns. The
+       ramp starts at the bottom of the range and does not see it.
+     - costs margin
+     - To come: a start-up bench at mid-scale that counts wrong codes, and
+       the number of conversions to discard in the datasheet.
+     - start-up bench (to come)
+   * - W12
+     - The datasheet lacked what an integrator connects by: the reference
+       current, the kick at VIN, the clock's duty-cycle and edge tolerance,
+       when D is valid and into what load, and the path of the calibration's
+       two levels.
+     - costs integration
+     - To come: a datasheet section for each, with its run.
+     - datasheet
+   * - W13
+     - Smaller untruths. The input_pair fault's comment claimed a
+       common-centroid layout that two fingers do not have, the note on the
+       tail_length fault said that it was rebuilt into the drawn slice, and
+       rows R2, R6, R9 and R12 no longer matched the design or their
+       coverage. The README said that ``make ramp`` writes
+       ``doc/ramp_typical.png``, and the ramp plot hides sub-LSB error.
+     - minor
+     - W13_FIX
+     - reading
