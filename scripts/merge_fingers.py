@@ -4,12 +4,20 @@
 import os
 import re
 import sys
+from collections import defaultdict
 
 TRANSISTOR_MODEL = re.compile(r"^sg13_(lv|hv)_(nmos|pmos)$", re.IGNORECASE)
 NUMBER = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[fpnumk])?$", re.IGNORECASE)
 SCALE = {None: 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
 SIZES = ("w", "l", "ng", "as", "ad", "ps", "pd")
 SWAPPED = {"as": "ad", "ad": "as", "ps": "pd", "pd": "ps"}
+TERMINALS = {"source": ("as", "ps"), "drain": ("ad", "pd")}
+
+# Diffusion columns of the kit's MOS PCell in m: Cnt.c + Cnt.a + Cnt.f at either end of
+# the row, Cnt.f + Cnt.a + Cnt.f between two gates
+END_LENGTH = 0.34e-6
+SHARED_LENGTH = 0.38e-6
+TOLERANCE = 1e-3
 
 
 class MergeError(Exception):
@@ -119,11 +127,18 @@ def parse_transistor(path, line):
     for key in ("w", "l"):
         if key not in values:
             raise MergeError(f"{where}: transistor {fields[0]} has no {key}")
+        if values[key] <= 0:
+            raise MergeError(f"{where}: {key} must be positive, got {format_value(values[key])}")
     ng = values.setdefault("ng", 1.0)
     if ng < 1 or ng != int(ng):
         raise MergeError(f"{where}: ng must be a whole number of 1 or more, got {format_value(ng)}")
+
+    # Junction sizes are checked against the PCell, so every one must be given
     for key in SWAPPED:
-        values.setdefault(key, 0.0)
+        if key not in values:
+            raise MergeError(f"{where}: transistor {fields[0]} has no {key}")
+        if values[key] < 0:
+            raise MergeError(f"{where}: {key} must not be negative, got {format_value(values[key])}")
     return Transistor(fields[0], nets, positional[-1], values, others)
 
 
@@ -188,6 +203,98 @@ def same_others(first, second):
         return False
     second_lower = {key.lower(): value for key, value in second_map.items()}
     return all(same_value(value, second_lower[key.lower()]) for key, value in first_map.items())
+
+
+def column_sizes(width, fingers):
+    """Return the area and perimeter of the source and the drain of one PCell drawn alone."""
+    finger = width / fingers
+    sizes = {"source": [0.0, 0.0], "drain": [0.0, 0.0]}
+    for column in range(fingers + 1):
+        length = END_LENGTH if column in (0, fingers) else SHARED_LENGTH
+        side = sizes["source" if column % 2 == 0 else "drain"]
+        side[0] += finger * length
+        side[1] += 2 * (finger + length)
+    return sizes
+
+
+def shared_half(width):
+    """Return the half of a column between two gates that Magic gives each of its fingers."""
+    return width * SHARED_LENGTH / 2, width + SHARED_LENGTH
+
+
+def close(value, expected):
+    return abs(value - expected) <= TOLERANCE * expected
+
+
+def terminal(device, side):
+    area_key, perimeter_key = TERMINALS[side]
+    net = device.source if side == "source" else device.drain
+    return net, device.values[area_key], device.values[perimeter_key]
+
+
+def group(device, net):
+    """Key of the fingers whose shared columns on net can pair up: one PCell row."""
+    finger = device.values["w"] / device.values["ng"]
+    return (device.model.lower(), device.bulk, format_value(finger), format_value(device.values["l"]), net)
+
+
+def own_junctions(transistors):
+    """Give every empty or lumped terminal its own diffusion and return what was replaced."""
+    # Where source and drain are one net, Magic keeps one side of the gate and ext2spice fills
+    # the other with the net's whole area on the first such device and zero on the rest.
+    # Rebuild every side that is empty or larger than the device's own PCell could draw.
+    halves = defaultdict(int)
+    suspects = []
+    for device in transistors:
+        limits = column_sizes(device.values["w"], int(device.values["ng"]))
+        for side in TERMINALS:
+            net, area, perimeter = terminal(device, side)
+            limit_area, limit_perimeter = limits[side]
+            own = (0 < area <= limit_area * (1 + TOLERANCE)
+                   and 0 < perimeter <= limit_perimeter * (1 + TOLERANCE))
+            if not own:
+                suspects.append((device, side))
+            elif device.values["ng"] == 1 and all(
+                    map(close, (area, perimeter), shared_half(device.values["w"]))):
+                halves[group(device, net)] += 1
+
+    # Rebuild as an end column, unless a shared column on the net lacks its second half
+    # That half goes first to a finger that reports an end column, the first finger of a row.
+    def reports_end(item):
+        device, side = item
+        other = "drain" if side == "source" else "source"
+        _, area, perimeter = terminal(device, other)
+        end = column_sizes(device.values["w"], 1)[other]
+        return not all(map(close, (area, perimeter), end))
+
+    unpaired = {key: count % 2 for key, count in halves.items()}
+    replaced = []
+    for device, side in sorted(suspects, key=reports_end):
+        net, area, perimeter = terminal(device, side)
+        key = group(device, net)
+        fingers = int(device.values["ng"])
+        if fingers == 1 and unpaired.get(key):
+            unpaired[key] -= 1
+            new_area, new_perimeter = shared_half(device.values["w"])
+            shape = "shared column"
+        else:
+            new_area, new_perimeter = column_sizes(device.values["w"], fingers)[side]
+            shape = "end column" if fingers == 1 else f"PCell of {fingers} fingers"
+        area_key, perimeter_key = TERMINALS[side]
+        device.values[area_key] = new_area
+        device.values[perimeter_key] = new_perimeter
+        replaced.append(dict(device=device.name, key=area_key, net=net, shape=shape,
+                             old=(area, perimeter), new=(new_area, new_perimeter)))
+    replaced.sort(key=lambda item: (item["net"], item["device"], item["key"]))
+    return replaced
+
+
+def removed_by_net(replaced):
+    removed = defaultdict(lambda: [0.0, 0.0])
+    for item in replaced:
+        removed[item["net"]][0] += item["old"][0] - item["new"][0]
+        removed[item["net"]][1] += item["old"][1] - item["new"][1]
+    return dict(sorted(removed.items()))
 
 
 def merge(transistors):
@@ -265,12 +372,24 @@ def main(argv=None):
         source, target = args
         netlist = read_netlist(source)
         transistors = [line for line in netlist.body if isinstance(line, Transistor)]
+        replaced = own_junctions(transistors)
         merged = merge(transistors)
         write_netlist(netlist, merged, target)
     except MergeError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
 
+    # Report each rebuilt terminal, then the junction taken off each net
+    for item in replaced:
+        old_area, old_perimeter = item["old"]
+        new_area, new_perimeter = item["new"]
+        print(f"merge_fingers: {item['device']} {item['key']} on {item['net']}: "
+              f"{old_area * 1e12:.6g} um2 {old_perimeter * 1e6:.6g} um replaced by "
+              f"{new_area * 1e12:.6g} um2 {new_perimeter * 1e6:.6g} um ({item['shape']})")
+    print(f"merge_fingers: {netlist.name}: {len(replaced)} terminals given their own diffusion")
+    for net, (area, perimeter) in removed_by_net(replaced).items():
+        print(f"removed_area_um2.{net} = {area * 1e12:.6g}")
+        print(f"removed_perimeter_um.{net} = {perimeter * 1e6:.6g}")
     print(f"merge_fingers: {netlist.name}: {len(transistors)} devices merged into {len(merged)}")
     return 0
 

@@ -1,0 +1,10 @@
+* cell, extracted by Magic
+.subckt cell VDD VSS A B G
+X0 A G B VSS sg13_lv_nmos ad=0.38p pd=2.38u
++ as=0.38p ps=2.38u
++ w=2u l=0.5u pre_layout=0
+X1 A G B VSS sg13_lv_nmos ad=0.38p pd=2.38u as=0.38p ps=2.38u w=2u
++ l=0.5u pre_layout=0
+Cw0 A B
++ 1e-16
+.ends cell

@@ -1,0 +1,2 @@
+* cell, extracted by Magic
+* nothing else

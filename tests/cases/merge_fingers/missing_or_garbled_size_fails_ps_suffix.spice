@@ -1,0 +1,5 @@
+* cell, extracted by Magic
+.subckt cell VDD VSS A B G
+X0 A G B VSS sg13_lv_nmos ad=0.38p pd=2.38u as=0.38p ps=2.38x w=2u l=0.5u
+X1 A G B VSS sg13_lv_nmos ad=0.38p pd=2.38u as=0.38p ps=2.38u w=2u l=0.5u
+.ends cell
