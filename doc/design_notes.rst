@@ -234,8 +234,55 @@ Magic writes every gate finger as a device of its own, 146 devices for the
 against 71 s on the schematic, so the 397 ns ramp could not finish within its
 20-minute limit. ``scripts/merge_fingers.py`` merges fingers that share all
 four nets into one device with the schematic's ng, and keeps every
-capacitor. The extraction holds no wire resistance, so the merge is exact.
-The same piece then took 74 s.
+capacitor. The extraction holds no wire resistance, so the merge is exact
+apart from the junction sizes below. The same piece then took 74 s.
+
+Magic keeps only one side of the diffusion of a device whose source and
+drain are one net, which are the dummies on EQB and at the ends of each
+strip. ext2spice fills the other side of the first such device on a net with
+the net's whole Metal1 area and perimeter (19.8 um2 and 256.5 um on a) and
+leaves it empty on the others. The merge therefore rebuilds every source or
+drain that is empty or larger than its own PCell could draw. A rebuilt side
+is an end column of the kit's PCell, 0.34 um long. Where a column between
+two gates (0.38 um, which Magic splits into halves for the two fingers) on
+the same net is left with one half, the rebuilt side takes that half
+instead. The script prints each rebuilt side and the junction taken off each
+net. The sums over each model and gate length then equal the source and
+drain diffusion drawn in ``build/slice/slice.gds``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Before (um2, um)
+     - After (um2, um)
+     - Bulk of the rebuilt sides
+   * - a
+     - 32.9, 340.0
+     - 14.1, 90.8
+     - VSS
+   * - n3
+     - 24.6, 235.3
+     - 13.4, 85.4
+     - VSS
+   * - b
+     - 12.7, 115.0
+     - 8.0, 51.7
+     - VSS
+   * - x
+     - 20.2, 198.3
+     - 9.6, 61.6
+     - VDD (one), x (two)
+   * - s
+     - 44.6, 416.4
+     - 22.6, 142.6
+     - s
+
+The junction on a net is the sum of as and ad (and ps and pd) over the
+merged devices. A side whose bulk is its own net carries no junction
+voltage, so only the sides on a, n3, b and the one on x over VDD change
+the simulation. The drawn-slice figures below were run before this
+correction.
 
 Drawn slice in the converter
 ----------------------------
