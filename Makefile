@@ -27,7 +27,7 @@ layout:
 # Magic writes each finger as a device of its own, which made the whole-converter
 # benches 2.5 times slower than on the schematic.
 extract: layout
-	$(SIGNOFF) extract signoff/slice.toml slice
+	$(SIGNOFF) extract layout/magic_extract.toml slice
 	$(PYTHON) scripts/merge_fingers.py build/extracted/slice.spice build/slice/slice_merged.spice
 
 # the committed picture of the slice

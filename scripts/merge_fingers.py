@@ -301,9 +301,12 @@ def merge(transistors):
     """Group parallel transistors and return one summed Transistor per group."""
     groups = {}
     for device in transistors:
-        # Round l as it will be written, so 0.5u and 500n fall in one group
+        # Round l and the finger width as they will be written, so 0.5u and 500n fall in one
+        # group. Fingers of different widths stay apart, because the model would treat their
+        # sum as equal fingers (a 2u and a 1u dummy merged gave 9 mV more margin at slow).
+        finger = device.values["w"] / device.values["ng"]
         key = (device.model, device.gate, device.bulk, format_value(device.values["l"]),
-               tuple(sorted((device.drain, device.source))))
+               format_value(finger), tuple(sorted((device.drain, device.source))))
         groups.setdefault(key, []).append(device)
 
     merged = []

@@ -229,10 +229,15 @@ def test_unlumped_devices_left_unchanged(cell, tmp_path):
                 if "xcmp_eqb" not in line]
     assert written(plain_target) == written(target)
 
-    # The dummies on xcmp_a keep Magic's drain sides and get an end column as source
-    dummy = found["xcmp_eqb"]
-    for key, value in {"w": 3e-6, "ng": 2, "ad": 1.02e-12, "as": 1.02e-12, "pd": 7.36e-6, "ps": 7.36e-6}.items():
-        assert dummy.values[key] == pytest.approx(value, rel=1e-9)
+    # The dummies on xcmp_a stay apart, keep Magic's drain sides and get an end column as source
+    dummies = sorted((device for device in merged_devices(target) if device.gate == "xcmp_eqb"),
+                     key=lambda device: device.values["w"])
+    wanted = [{"w": 1e-6, "ng": 1, "ad": 0.34e-12, "as": 0.34e-12, "pd": 2.68e-6, "ps": 2.68e-6},
+              {"w": 2e-6, "ng": 1, "ad": 0.68e-12, "as": 0.68e-12, "pd": 4.68e-6, "ps": 4.68e-6}]
+    assert len(dummies) == 2
+    for dummy, sizes in zip(dummies, wanted):
+        for key, value in sizes.items():
+            assert dummy.values[key] == pytest.approx(value, rel=1e-9)
 
 
 @pytest.mark.parametrize("line, message", [
@@ -268,6 +273,21 @@ def test_different_gate_length_or_bulk_stay_separate(cell, tmp_path):
               device.model, device.values["w"], device.values["l"])
     assert "7 devices merged into 6" in result.stdout
     assert [device.values["w"] for device in devices] == pytest.approx([4e-6] + [2e-6] * 5)
+
+
+def test_fingers_of_different_widths_stay_separate(cell, tmp_path):
+    source = cell([
+        f"X0 A G A VSS sg13_lv_nmos {JUNCTION} w=2u l=0.13u",
+        f"X1 A G A VSS sg13_lv_nmos {JUNCTION} w=1u l=0.13u",
+        f"X2 A G A VSS sg13_lv_nmos {JUNCTION} w=2u l=0.13u",
+    ])
+    target, result = merge_file(tmp_path, source)
+    devices = merged_devices(target)
+    widths = sorted((device.values["w"], device.values["ng"]) for device in devices)
+    print(widths)
+    assert "3 devices merged into 2" in result.stdout
+    assert [width for width, _ in widths] == pytest.approx([1e-6, 4e-6])
+    assert [fingers for _, fingers in widths] == [1, 2]
 
 
 def test_order_does_not_change_sizes(cell, tmp_path):
