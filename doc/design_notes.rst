@@ -791,6 +791,21 @@ Ladder taps kicked by the input
     MIM on each tap, over its slice, brings this under 9 mV and the ENOB to
     5.07 bits (see Agreement with the transistors).
 
+Dummies of two widths merged into one device
+    The first merge joined every finger that shared all four nets, so the
+    2u and 1u EQB dummies on node a became one device of w = 3u and ng = 2,
+    which the model treats as two 1.5 um fingers. The delay margins at slow
+    came out about 9 mV higher than with the fingers apart (scratch delay
+    runs on the extracted slice). Only fingers of one width merge now, as
+    the schematic writes them.
+
+Magic's extraction taken from the signing configuration
+    Once ``signoff/slice.toml`` signed the merged netlist through its
+    ``extracted`` key, ``signoff extract`` on that configuration returned the
+    merged netlist itself, so ``make extract`` merged its own output. Magic's
+    netlist now comes from ``layout/magic_extract.toml``, which names the
+    layout alone.
+
 Open rows and their attempts
 ----------------------------
 
