@@ -2,11 +2,11 @@
 
 .subckt comparator VDD VSS INP INN VBIAS EQ OUT REF
 
-* tail in 2 um fingers like the bias diode; 53 uA at code 000 and typical
-xm5 s VBIAS VDD VDD sg13_lv_pmos w=28u l=1u ng=14 as=5.44p ad=4.76p ps=9.44u pd=4.76u
+* tail in 1.75 um fingers like the bias diode; 53 uA at code 000 and typical
+xm5 s VBIAS VDD VDD sg13_lv_pmos w=28u l=1u ng=16 as=5.355p ad=4.76p ps=9.62u pd=5.44u
 
-* copy of the tail into node b, M7/M5 = 1/2
-xm7 x VBIAS VDD VDD sg13_lv_pmos w=14u l=1u ng=7 as=2.72p ad=2.72p ps=6.72u pd=6.72u
+* copy of the tail into node b, M7/M5 = 1/2, even finger counts for a common-centroid strip
+xm7 x VBIAS VDD VDD sg13_lv_pmos w=14u l=1u ng=8 as=2.975p ad=2.38p ps=6.9u pd=2.72u
 
 * cascode with its gate on the tap holds x 40 to 55 mV above s, so M7 sees nearly
 * the drain voltage of M5 at every tap; half the width of M1 keeps b light
