@@ -29,16 +29,6 @@ def top(name, ports, supply):
     lines += [
         f"xtop TAP{SLICES} VREFP ladder_top",
         "",
-        "* tap decoupling, 2.06 pF of MIM on each tap, meant to sit over its slice (1369 of 2348 um2)",
-        "* Every VIN step moves the pair's common source, and M1's gate capacitance",
-        "* carries it onto the tap, about half the step; with the ladder's 800 ohm at",
-        "* mid-scale the taps were still up to 71 mV off at the next strobe. 1 pF left",
-        "* 12 mV, 2 pF leaves under 9 mV (agreement sine, typical, schematic).",
-    ]
-    for k in range(1, SLICES + 1):
-        lines.append(f"xdt{k} TAP{k} VSS cap_cmim w=37u l=37u")
-    lines += [
-        "",
         "* encoder",
         f"xenc {supply['encoder']} VSS " + " ".join(f"T{k}" for k in range(1, SLICES + 1)) + " "
         + " ".join(f"TB{k}" for k in range(1, SLICES + 1)) + " PRE EVAL CLKR D0 D1 D2 D3 D4 encoder",
