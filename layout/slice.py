@@ -161,9 +161,9 @@ def strip(kind, owners, pattern, start=None, split=1):
                 gate_nets=gate_nets, bulk=first["nets"][3], extent=columns[-1].right + 0.07)
 
 
-def tie(net, kind="ntap1", height=1.0):
-    cell, columns, _ = pcell(kind, w=1.0, l=height)
-    return dict(cell=cell, height=height, columns=columns, gates=[], column_nets=[net], gate_nets=[],
+def tie(net):
+    cell, columns, _ = pcell("ntap1", w=1.0, l=1.0)
+    return dict(cell=cell, height=1.0, columns=columns, gates=[], column_nets=[net], gate_nets=[],
                 bulk=net, extent=columns[-1].right + 0.07)
 
 
@@ -184,9 +184,6 @@ class Row:
 
     def strip(self, owners, pattern, inward=(), outward=()):
         self.add(strip(self.kind, owners, pattern), inward, outward)
-
-    def device(self, name, inward=(), outward=(), start=None):
-        self.add(strip(self.kind, {"d": name}, "d" * fingers(devices[name]), start), inward, outward)
 
     def add(self, item, inward=(), outward=(), x=None):
         """Place an item; gates named in outward, and then its dummies, are contacted on the outer side."""
@@ -299,7 +296,7 @@ def latch_layout():
         for item in items:
             placed.append((kind, item, x))
             x += item["extent"] + LATCH_GAP
-    stacks.append(([entry for entry in placed if entry[0] == "nmos"], [entry for entry in placed if entry[0] == "pmos"]))
+    stacks.append(tuple([entry for entry in placed if entry[0] == kind] for kind in ("nmos", "pmos")))
     for lower_spec, upper_spec in LATCH:
         pair = {}
         for kind, spec in (("nmos", lower_spec), ("pmos", upper_spec)):
@@ -339,7 +336,7 @@ def latch_layout():
 FOLLOWERS = [("xcmp/xm9", "VSS", "xcmp/xm9r"), ("xcmp/xm8", "VDD", "xcmp/xm8r")]
 
 
-def followers(row):
+def followers():
     pairs = []
     for name, start, other in FOLLOWERS:
         pair = []
@@ -403,7 +400,7 @@ latch_left = inverter_x + max(item["extent"] for item in inverter) + LATCH_GAP
 # Centre the latch rows and the followers on one axis
 placed, stacks = latch_layout()
 stacks.append(([("nmos", inverter[0], 0)], [("pmos", inverter[1], 0)]))
-follower_pairs = followers(upper)
+follower_pairs = followers()
 axis = max(latch_left - min(x for _, _, x in placed),
            upper.cursor + upper.reach(follower_pairs, [(tie("VDD"), ((), ()))], gap=upper.gap))
 axis = round(axis / 0.005) * 0.005
@@ -418,9 +415,8 @@ upper.mirrored(axis, follower_pairs, [(tie("VDD"), ((), ()))], gap=upper.gap)
 bridges, straps = [], []
 for lowers, uppers in stacks:
     lowers, uppers = [entry[1]["placed"] for entry in lowers], [entry[1]["placed"] for entry in uppers]
-    for net in {net for item in lowers for net in item["gate_nets"]} & {net for item in uppers for net in item["gate_nets"]}:
-        if net is None:
-            continue
+    gates = [{net for item in items for net in item["gate_nets"]} for items in (lowers, uppers)]
+    for net in (gates[0] & gates[1]) - {None}:
         bridges.append((net, lowers, uppers))
         for item in uppers:
             item.setdefault("joined", set()).add(net)
@@ -454,19 +450,22 @@ for row in (lower, middle, upper):
                                       channel=channel, gate=gate, side=side))
 
 # Link neighbouring latch columns of a net that leaves its row with Metal1 across the gap
-# between their devices
+# between their devices, a column joined across the channel included
 rows_of = {}
 for terminal in terminals:
     rows_of.setdefault(terminal["net"], set()).add(id(terminal["row"]))
+stubbed = {(id(terminal["item"]), round(terminal["x"], 4)): terminal for terminal in terminals if "column" in terminal}
 links = []
 for row in (lower, middle):
-    columns = sorted((terminal for terminal in terminals if terminal["row"] is row and "column" in terminal
-                      and terminal["item"]["x"] >= inverter_x), key=lambda terminal: terminal["x"])
+    columns = sorted((round(item["x"] + column.center().x, 4), net, id(item), column.moved(item["x"], 0))
+                     for item in row.items if item["x"] >= inverter_x
+                     for column, net in zip(item["columns"], item["column_nets"]))
     for one, other in zip(columns, columns[1:]):
-        if one["net"] == other["net"] and one["item"] is not other["item"] and other["x"] - one["x"] < 0.9 \
-                and one["channel"] not in RAILS and len(rows_of[one["net"]]) > 1:
-            links.append((one, other))
-            other["linked"] = True
+        ends = [(end[2], end[0]) for end in (other, one) if (end[2], end[0]) in stubbed]
+        if one[1] == other[1] and one[2] != other[2] and other[0] - one[0] < 0.9 and one[1] not in ("VSS", "VDD") \
+                and len(rows_of.get(one[1], ())) > 1 and ends:
+            links.append((row, one[3], other[3]))
+            stubbed[ends[0]]["linked"] = True
 terminals = [terminal for terminal in terminals if not terminal.get("linked")]
 
 # A net inside one shared diffusion needs no wire, and a latch net that joins only columns of
@@ -544,7 +543,7 @@ def quarrel(one, other):
 joins = {}
 for net in ["out", "ref"]:
     pair = next(item for item in lower.items if net in item["gate_nets"])
-    joins[net] = [round(pair["x"] + pair["columns"][len(pair["columns"]) // 2].center().x, 3)]
+    joins[net] = round(pair["x"] + pair["columns"][len(pair["columns"]) // 2].center().x, 3)
 
 # Drop VSS from the followers on Metal4 just beyond the latch on both sides
 reach = max(axis - item["x"] for row in (lower, middle, upper) for item in row.items if item["x"] >= latch_left)
@@ -552,9 +551,8 @@ drops = [round(axis - reach - 0.6, 3), round(axis + reach + 0.6, 3)]
 spans["VSS"]["top"] += drops
 
 
-# Join each net that spans channels with Metal3 lines, away from other nets' stubs
-# A latch net and its mirror join at mirror images of each other, and a net that is its own
-# mirror joins twice, at both images. The comparator's nets join left of the latch.
+# Join each comparator net that spans channels with one Metal3 line left of the latch, away from
+# other nets' stubs
 def spacing(one, other):
     return QUARREL_SPACE if quarrel(one, other) else JOIN_PITCH
 
@@ -562,15 +560,13 @@ def spacing(one, other):
 for net, channels in sorted(spans.items(), key=lambda item: -len(item[1])):
     if net in joins:
         for values in channels.values():
-            values.extend(joins[net])
+            values.append(joins[net])
     if len(channels) < 2 or net in joins or net == "VSS":
         continue
-    image = mirror_net(net)
-    inside = net.startswith("xlat/") or net in ("CLKL", "T", "TB")
     xs = sorted(x for values in channels.values() for x in values)
     low, high = min(LEVEL[name] for name in channels), max(LEVEL[name] for name in channels)
-    crossed = [terminal for terminal in terminals
-               if terminal["net"] != net and terminal["channel"] and terminal["levels"][0] < high and low < terminal["levels"][1]]
+    crossed = [terminal for terminal in terminals if terminal["net"] != net and terminal["channel"]
+               and terminal["levels"][0] < high and low < terminal["levels"][1]]
 
     # A join grows its net's tracks least above the PMOS row, where VBIAS and the tail nodes run
     def score(x):
@@ -580,23 +576,13 @@ for net, channels in sorted(spans.items(), key=lambda item: -len(item[1])):
         return len(near), growth, abs(x - xs[len(xs) // 2])
 
     def allowed(x):
-        places = [(x, net), (round(2 * axis - x, 3), image)] if inside else [(x, net)]
-        return (latch_left < x and abs(x - axis) >= TWIST_REACH if inside
-                else START < x < inverter_x - JOIN_CLEARANCE) \
-            and all(abs(place - spot) >= spacing(mine, other) for place, mine in places
-                    for other, spots in joins.items() for spot in spots) \
-            and (not inside or abs(x - axis) >= spacing(net, image) / 2)
+        return START < x < inverter_x - JOIN_CLEARANCE and \
+            all(abs(x - spot) >= spacing(net, other) for other, spot in joins.items())
 
     candidates = [round(xs[0] - 5 + step * 0.05, 3) for step in range(int((xs[-1] - xs[0] + 10) / 0.05) + 1)]
-    joins[net] = [min(filter(allowed, candidates), key=score)]
-    if inside:
-        mirrored = round(2 * axis - joins[net][0], 3)
-        joins.setdefault(image, []).append(mirrored)
-        if image == net:
-            for values in channels.values():
-                values.append(mirrored)
+    joins[net] = min(filter(allowed, candidates), key=score)
     for values in channels.values():
-        values.append(joins[net][0])
+        values.append(joins[net])
 
 
 # Pack the tracks of a channel from the edge nearest its row
@@ -663,7 +649,7 @@ for channel in ["bottom", "lower", "latch", "upper", "top"]:
     rest = sorted((interval for interval in intervals if kind(interval[2]) != "quiet" and interval not in first),
                   key=lambda interval: (interval[2] in HELD, interval))
     orders = list(itertools.permutations(rest)) if len(rest) <= 6 else [rest]
-    best = min((pack(first + list(order) + list(others), channel in ("lower", "latch"))
+    best = min((pack(first + list(order) + list(others), channel == "lower")
                 for order in itertools.permutations(quiet) for others in orders),
                key=lambda slots: (max([max(slot, other) for slot, _, _, other in slots.values()], default=-1),
                                   [slots[net][0] if net in slots else 0 for net in PRIORITY]))
@@ -825,11 +811,11 @@ for net, members in bars.items():
     box(METAL2, min(column.center().x for column in column_boxes) - 0.145, y - TRACK_WIDTH / 2,
         max(column.center().x for column in column_boxes) + 0.145, y + TRACK_WIDTH / 2)
 
-# Link neighbouring columns at the middle of the shorter one
-for one, other in links:
-    spans_ = [terminal["column"].moved(terminal["item"]["x"], terminal["item"]["y"]) for terminal in (one, other)]
-    box(METAL1, spans_[0].center().x, max(span.bottom for span in spans_), spans_[1].center().x,
-        min(span.top for span in spans_))
+# Link neighbouring columns over the height they share
+for row, one, other in links:
+    shared_ = min(one.height(), other.height())
+    low = middle_bottom if row is middle else lower_top - shared_
+    box(METAL1, one.center().x, low, other.center().x, low + shared_)
 
 # Join the stacks across the channel
 for net, lowers, uppers in bridges:
@@ -857,13 +843,12 @@ for row in (lower, upper):
                 box(METAL1, outer - 0.08, min(edge, contact), outer + 0.08, max(edge, contact))
 
 # Run each join up through its channels, and the VSS drops from the top channel to the rail
-for net, spots in joins.items():
-    for x in spots:
-        levels = [channel for channel in CHANNELS if channel in spans[net]]
-        ys = [track_y(channel, net, x) for channel in levels]
-        box(METAL3, x - 0.11, min(ys) - 0.15, x + 0.11, max(ys) + 0.15)
-        for channel, y in zip(levels, ys):
-            via(VIA2, x, y, METAL3, METAL2)
+for net, x in joins.items():
+    levels = [channel for channel in CHANNELS if channel in spans[net]]
+    ys = [track_y(channel, net, x) for channel in levels]
+    box(METAL3, x - 0.11, min(ys) - 0.15, x + 0.11, max(ys) + 0.15)
+    for channel, y in zip(levels, ys):
+        via(VIA2, x, y, METAL3, METAL2)
 for x in drops:
     stack(x, track_y("top", "VSS"), VIA2, METAL4)
     stack(x, track_y("vss", "VSS"), METAL1, METAL4)
