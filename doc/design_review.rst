@@ -347,6 +347,6 @@ strobe.
        them by the next strobe; the model, with DC trip points, cannot show
        this.
      - blocks
-     - 2.06 pF of MIM on each tap in the top level, over its slice; the
+     - 2.06 pF of MIM on each tap, drawn over its slice; the
        design notes compare it with a ladder of half the resistance.
      - ``agreement``
