@@ -482,6 +482,7 @@ for terminal in terminals:
     bars.setdefault(terminal["net"], []).append(terminal)
 bars = {net: members for net, members in bars.items() if net.startswith("xlat/") and net not in alone
         and all("column" in member and member["row"] is members[0]["row"] for member in members)}
+bare = [terminal for terminal in terminals if terminal["net"] in alone or terminal["net"] in bars]
 terminals = [terminal for terminal in terminals if terminal["net"] not in alone and terminal["net"] not in bars]
 
 # Contact each gate straight beyond its end, or, on short gates where a stub beside the contact
@@ -539,11 +540,13 @@ def quarrel(one, other):
         or bool({one, other} & HELD)
 
 
-# Drop out and ref from the followers onto the middle columns of the latch's input pair
+# Drop out and ref from the followers onto the middle columns of the latch's input pair, at
+# least TWIST_REACH from the axis, where crossing tracks swap over in Metal3
 joins = {}
 for net in ["out", "ref"]:
     pair = next(item for item in lower.items if net in item["gate_nets"])
-    joins[net] = round(pair["x"] + pair["columns"][len(pair["columns"]) // 2].center().x, 3)
+    x = pair["x"] + pair["columns"][len(pair["columns"]) // 2].center().x
+    joins[net] = [round(min(x, axis - TWIST_REACH) if x < axis else max(x, axis + TWIST_REACH), 3)]
 
 # Drop VSS from the followers on Metal4 just beyond the latch on both sides
 reach = max(axis - item["x"] for row in (lower, middle, upper) for item in row.items if item["x"] >= latch_left)
@@ -551,8 +554,10 @@ drops = [round(axis - reach - 0.6, 3), round(axis + reach + 0.6, 3)]
 spans["VSS"]["top"] += drops
 
 
-# Join each comparator net that spans channels with one Metal3 line left of the latch, away from
-# other nets' stubs
+# Join each net that spans channels with Metal3 lines, away from other nets' stubs
+# The comparator's nets join left of the latch. A latch net that still needs a join, as other
+# device sizes may ask, joins at the mirror image of its mirror's join, and a net that is its
+# own mirror joins at both images.
 def spacing(one, other):
     return QUARREL_SPACE if quarrel(one, other) else JOIN_PITCH
 
@@ -560,9 +565,11 @@ def spacing(one, other):
 for net, channels in sorted(spans.items(), key=lambda item: -len(item[1])):
     if net in joins:
         for values in channels.values():
-            values.append(joins[net])
+            values.extend(joins[net])
     if len(channels) < 2 or net in joins or net == "VSS":
         continue
+    image = mirror_net(net)
+    inside = net.startswith("xlat/") or net in ("CLKL", "CLKLB", "T", "TB")
     xs = sorted(x for values in channels.values() for x in values)
     low, high = min(LEVEL[name] for name in channels), max(LEVEL[name] for name in channels)
     crossed = [terminal for terminal in terminals if terminal["net"] != net and terminal["channel"]
@@ -576,13 +583,18 @@ for net, channels in sorted(spans.items(), key=lambda item: -len(item[1])):
         return len(near), growth, abs(x - xs[len(xs) // 2])
 
     def allowed(x):
-        return START < x < inverter_x - JOIN_CLEARANCE and \
-            all(abs(x - spot) >= spacing(net, other) for other, spot in joins.items())
+        places = [(x, net), (round(2 * axis - x, 3), image)] if inside else [(x, net)]
+        return (latch_left < x and abs(x - axis) >= max(TWIST_REACH, spacing(net, image) / 2) if inside
+                else START < x < inverter_x - JOIN_CLEARANCE) \
+            and all(abs(place - spot) >= spacing(mine, other) for place, mine in places
+                    for other, spots in joins.items() for spot in spots)
 
     candidates = [round(xs[0] - 5 + step * 0.05, 3) for step in range(int((xs[-1] - xs[0] + 10) / 0.05) + 1)]
-    joins[net] = min(filter(allowed, candidates), key=score)
+    joins[net] = [min(filter(allowed, candidates), key=score)]
+    if inside:
+        joins.setdefault(image, []).append(round(2 * axis - joins[net][0], 3))
     for values in channels.values():
-        values.append(joins[net])
+        values.extend(joins[net])
 
 
 # Pack the tracks of a channel from the edge nearest its row
@@ -649,12 +661,13 @@ for channel in ["bottom", "lower", "latch", "upper", "top"]:
     rest = sorted((interval for interval in intervals if kind(interval[2]) != "quiet" and interval not in first),
                   key=lambda interval: (interval[2] in HELD, interval))
     orders = list(itertools.permutations(rest)) if len(rest) <= 6 else [rest]
-    best = min((pack(first + list(order) + list(others), channel == "lower")
+    best = min((pack(first + list(order) + list(others), channel in ("lower", "latch"))
                 for order in itertools.permutations(quiet) for others in orders),
                key=lambda slots: (max([max(slot, other) for slot, _, _, other in slots.values()], default=-1),
                                   [slots[net][0] if net in slots else 0 for net in PRIORITY]))
     tracks.update({(channel, net): value for net, value in best.items()})
     count[channel] = 1 + max([max(slot, other) for slot, _, _, other in best.values()], default=-1)
+
 # The outer tracks of neighbouring channels face each other across a narrow gap, so leave an
 # empty track between them where they would quarrel
 for below, above in [("lower", "upper"), ("lower", "latch")]:
@@ -735,6 +748,10 @@ for row, y in [(lower, lower_top), (middle, middle_bottom), (upper, upper_bottom
         item["y"] = y - item["height"] if row is lower else y
         top.insert(db.DCellInstArray(item["cell"].cell_index(), db.DTrans(db.DVector(item["x"], item["y"]))))
 
+# Cover the latch's PMOS row with one pSD, so that devices of different widths leave no notch (pSD.b)
+box(PSD, min(item["x"] for item in middle.items) - 0.18, middle_bottom - 0.3,
+    max(item["x"] + item["extent"] for item in middle.items) + 0.18, middle_bottom + tallest[middle.level] + 0.3)
+
 # Draw one n-well over each run of devices on one bulk net, and one over the latch's PMOS row,
 # its rail and the followers
 wells = {}
@@ -811,6 +828,13 @@ for net, members in bars.items():
     box(METAL2, min(column.center().x for column in column_boxes) - 0.145, y - TRACK_WIDTH / 2,
         max(column.center().x for column in column_boxes) + 0.145, y + TRACK_WIDTH / 2)
 
+# Widen the columns of narrow devices that carry no stub, which would break the least Metal1
+# area (M1.d)
+for terminal in bare:
+    if "column" in terminal and terminal["item"]["height"] < 0.6:
+        column = terminal["column"].moved(terminal["item"]["x"], terminal["item"]["y"])
+        box(METAL1, column.center().x - 0.15, column.bottom, column.center().x + 0.15, column.top)
+
 # Link neighbouring columns over the height they share
 for row, one, other in links:
     shared_ = min(one.height(), other.height())
@@ -843,12 +867,13 @@ for row in (lower, upper):
                 box(METAL1, outer - 0.08, min(edge, contact), outer + 0.08, max(edge, contact))
 
 # Run each join up through its channels, and the VSS drops from the top channel to the rail
-for net, x in joins.items():
+for net, spots in joins.items():
     levels = [channel for channel in CHANNELS if channel in spans[net]]
-    ys = [track_y(channel, net, x) for channel in levels]
-    box(METAL3, x - 0.11, min(ys) - 0.15, x + 0.11, max(ys) + 0.15)
-    for channel, y in zip(levels, ys):
-        via(VIA2, x, y, METAL3, METAL2)
+    for x in spots:
+        ys = [track_y(channel, net, x) for channel in levels]
+        box(METAL3, x - 0.11, min(ys) - 0.15, x + 0.11, max(ys) + 0.15)
+        for channel, y in zip(levels, ys):
+            via(VIA2, x, y, METAL3, METAL2)
 for x in drops:
     stack(x, track_y("top", "VSS"), VIA2, METAL4)
     stack(x, track_y("vss", "VSS"), METAL1, METAL4)
