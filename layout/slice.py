@@ -387,7 +387,10 @@ inverter = [strip(kind, {"d": "xcmp/" + name}, "d" * fingers(devices["xcmp/" + n
 switches = [strip("nmos", {"d": "xcmp/" + name}, "d" * fingers(devices["xcmp/" + name]))
             for name in ["xmd2", "xmd1", "xmd4", "xmd3", "xme1", "xme2"]]
 span = sum(item["extent"] + LATCH_GAP for item in switches) - LATCH_GAP + lower.gap
-inverter_x = max(lower.cursor + span, x_well + 2 * WELL_MARGIN + 1.8)
+
+# Keep the latch cell's edges on the 1 nm grid of the placed items, because the rail, the links
+# and the VSS drops pick the cell's items by comparing their places with these edges
+inverter_x = round(max(lower.cursor + span, x_well + 2 * WELL_MARGIN + 1.8), 3)
 x = inverter_x - span
 for item in switches:
     lower.add(item, inward={"xcmp/a", "xcmp/n3", "xcmp/b"}, outward={"EQ", "xcmp/EQB"}, x=x)
@@ -395,7 +398,7 @@ for item in switches:
 for row, item in zip((lower, middle), inverter):
     row.add(item, outward={"EQ", "xcmp/EQB"}, x=inverter_x)
     item["placed"] = row.items[-1]
-latch_left = inverter_x + max(item["extent"] for item in inverter) + LATCH_GAP
+latch_left = round(inverter_x + max(item["extent"] for item in inverter) + LATCH_GAP, 3)
 
 # Centre the latch rows and the followers on one axis
 placed, stacks = latch_layout()
