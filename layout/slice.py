@@ -54,6 +54,10 @@ RING_WIDTH = 0.5
 RING_GAP = 0.4
 CAP_X = 4.0
 
+# LU.a asks for an n-well tie within 20 um of all P+ diffusion, so a PMOS strip between two ties
+# is cut into parts of at most this length
+LONGEST_STRIP = 38.0
+
 # The kit's ntap1 draws nBuLay over the tie, and nBuLay of different nets needs 3.2 um (NBL.c),
 # so wells of different nets stand further apart than NW.b1 alone asks.
 WELL_GAP = 3.4
@@ -134,10 +138,11 @@ def pcell(name, **params):
     return cell, boxes(METAL1), boxes(GATPOLY)
 
 
-def strip(kind, owners, pattern, start=None, split=1):
+def strip(kind, owners, pattern, start=None, split=1, part=None):
     """One PCell whose fingers belong to the devices named in the pattern; '-' is a dummy.
 
-    A device split in parts has the given share of its width in this strip."""
+    A device split in parts has the given share of its width in this strip. A part, given as
+    its first finger and the finger after its last, draws only those fingers of the pattern."""
     symbol = pattern.strip("-")[0]
     first = devices[owners[symbol]]
     width = first["w"] / pattern.count(symbol) / split
@@ -145,7 +150,6 @@ def strip(kind, owners, pattern, start=None, split=1):
         device = devices[owners[symbol]]
         assert device["l"] == first["l"] and math.isclose(pattern.count(symbol) * width * split, device["w"]), \
             f"{owners[symbol]} does not fit a strip of {width:g} um fingers"
-    cell, columns, gates = pcell(kind, w=width * len(pattern), l=first["l"], ng=len(pattern))
     column_nets, gate_nets = [start or first["nets"][2]], []
     for symbol in pattern:
         here = column_nets[-1]
@@ -157,6 +161,9 @@ def strip(kind, owners, pattern, start=None, split=1):
         assert here in (drain, source), f"{owners[symbol]} cannot follow net {here}"
         gate_nets.append(gate)
         column_nets.append(source if here == drain else drain)
+    begin, end = part or (0, len(pattern))
+    column_nets, gate_nets = column_nets[begin:end + 1], gate_nets[begin:end]
+    cell, columns, gates = pcell(kind, w=width * len(gate_nets), l=first["l"], ng=len(gate_nets))
     return dict(cell=cell, height=width, length=first["l"], columns=columns, gates=gates, column_nets=column_nets,
                 gate_nets=gate_nets, bulk=first["nets"][3], extent=columns[-1].right + 0.07)
 
@@ -183,7 +190,16 @@ class Row:
         self.cursor = max(self.cursor, x)
 
     def strip(self, owners, pattern, inward=(), outward=()):
-        self.add(strip(self.kind, owners, pattern), inward, outward)
+        """Place a strip, in equal parts with a tie of its well between them where it is too long."""
+        whole = strip(self.kind, owners, pattern)
+        parts = math.ceil(whole["extent"] / LONGEST_STRIP) if self.kind == "pmos" else 1
+        if parts > 1:
+            layout.delete_cell(whole["cell"].cell_index())
+        bounds = [math.floor(index * len(pattern) / parts + 0.5) for index in range(parts + 1)]
+        for begin, end in zip(bounds, bounds[1:]):
+            if begin:
+                self.add(tie(whole["bulk"]))
+            self.add(whole if parts == 1 else strip(self.kind, owners, pattern, part=(begin, end)), inward, outward)
 
     def add(self, item, inward=(), outward=(), x=None):
         """Place an item; gates named in outward, and then its dummies, are contacted on the outer side."""
