@@ -165,7 +165,8 @@ def strip(kind, owners, pattern, start=None, split=1, part=None):
     column_nets, gate_nets = column_nets[begin:end + 1], gate_nets[begin:end]
     cell, columns, gates = pcell(kind, w=width * len(gate_nets), l=first["l"], ng=len(gate_nets))
     return dict(cell=cell, height=width, length=first["l"], columns=columns, gates=gates, column_nets=column_nets,
-                gate_nets=gate_nets, bulk=first["nets"][3], extent=columns[-1].right + 0.07)
+                gate_nets=gate_nets, bulk=first["nets"][3], extent=columns[-1].right + 0.07,
+                active=cell.dbbox_per_layer(layout.layer(*ACTIV)))
 
 
 def tie(net):
@@ -505,7 +506,10 @@ bare = [terminal for terminal in terminals if terminal["net"] in alone or termin
 terminals = [terminal for terminal in terminals if terminal["net"] not in alone and terminal["net"] not in bars]
 
 # Contact each gate straight beyond its end, or, on short gates where a stub beside the contact
-# would break M1.b, over a free end column of its device or just beyond its end
+# would break M1.b, over a free column beside it or just beyond the strip's end
+# An inner column takes the contact only between two gates of one net, because the poly pad
+# reaches over the column to the next gate. A contact beyond the end would drag the pad along
+# every gate between, so only the outer gates may go there.
 SIDES = {"nmos": {"lower": 1, "bottom": -1, "vss": -1}, "pmos": {"latch": -1, "bottom": -1, "vddlocal": 1},
          "upper": {"upper": -1, "top": 1, "vdd": 1, "vddlocal": -1}}
 occupied = {}
@@ -524,9 +528,12 @@ for terminal in terminals:
         index = min(range(len(columns) - 1), key=lambda number: abs(columns[number] + columns[number + 1]
                                                                       - 2 * terminal["x"]))
         free = [side not in occupied.get((id(item), round(x, 4)), ()) for x in columns]
-        ends = [number for number in (index, index + 1) if free[number] and number in (0, len(columns) - 1)]
+        hosts = [number for number, beyond in ((index, index - 1), (index + 1, index + 1)) if free[number]
+                 and (number in (0, len(columns) - 1) or item["gate_nets"][beyond] == terminal["net"])]
         if not (free[index] and free[index + 1]):
-            terminal["x"] = columns[ends[0]] if ends else columns[0] - 0.42 if index == 0 else columns[-1] + 0.42
+            assert hosts or index in (0, len(columns) - 2), \
+                f"gate {index} of {terminal['net']} has no free column to take its contact"
+            terminal["x"] = columns[hosts[0]] if hosts else columns[0] - 0.42 if index == 0 else columns[-1] + 0.42
 
 # A PMOS terminal of a net that the NMOS row also reaches runs straight down to the NMOS row's
 # channel where no NMOS stub stands within reach of its own
@@ -749,16 +756,19 @@ def stack(x, y, lowest, highest, pad=0.2):
 
 
 def gate_contact(item, gate, side, x=None):
-    """Poly pad and contact beyond the gate's end on the given side; returns the contact's centre."""
+    """Poly pad and contact beyond the gate's end on the given side; returns the contact's centre.
+
+    The pad keeps its distance from the whole diffusion, which on fingers narrower than a contact
+    widens round the contacts beyond the channel."""
     middle_ = item["x"] + gate.center().x
     x = middle_ if x is None else x
-    edge = item["y"] + (gate.top - 0.18 if side > 0 else gate.bottom + 0.18)
+    edge = item["y"] + (item["active"].top if side > 0 else item["active"].bottom)
     contact = edge + 0.33 * side
     pad = max(gate.width(), 0.3) / 2
     ends = sorted([edge + 0.1 * side, contact + 0.15 * side])
     box(GATPOLY, min(x - 0.15, middle_ - pad), ends[0], max(x + 0.15, middle_ + pad), ends[1])
     box(CONT, x - 0.08, contact - 0.08, x + 0.08, contact + 0.08)
-    return x, contact, edge
+    return x, contact
 
 
 # Place the devices, the NMOS row hanging from its top edge and the PMOS rows standing on their bottom
@@ -815,7 +825,7 @@ for (channel, net), (slot, left, right, other) in tracks.items():
 labels = {}
 for terminal in terminals:
     if terminal["channel"] is None:
-        x, contact, _ = gate_contact(terminal["item"], terminal["gate"], terminal["side"], terminal["x"])
+        x, contact = gate_contact(terminal["item"], terminal["gate"], terminal["side"], terminal["x"])
         box(METAL1, x - 0.13, contact - 0.13 * terminal["side"], x + 0.13, contact + 0.23 * terminal["side"])
         labels[terminal["net"]] = (0, x, contact)
         continue
@@ -825,7 +835,7 @@ for terminal in terminals:
         end = column.bottom + 0.1 if y < column.bottom else column.top - 0.1
     else:
         side = terminal["side"]
-        x, contact, _ = gate_contact(item, terminal["gate"], side, terminal["x"])
+        x, contact = gate_contact(item, terminal["gate"], side, terminal["x"])
         end = contact - 0.13 if y > contact else contact + 0.13
 
         # A gate contact beside its own track leaves too little Metal1 (M1.d), so pad it out
@@ -875,15 +885,19 @@ for lower_item, upper_item, index in straps:
     x = lower_item["x"] + lower_item["columns"][index].center().x
     box(METAL1, x - 0.08, lower_top - 0.1, x + 0.08, middle_bottom + 0.1)
 
-# Tie each dummy gate to the outer column beside it
+# Tie each dummy gate to the outer column beside it, a short one by a contact over that column
+# for the same M1.b reason as the short gates above
 for row in (lower, upper):
     for item in row.items:
         for index, net in enumerate(item["gate_nets"]):
             if net is None:
-                x, contact, edge = gate_contact(item, item["gates"][index], item["gate_sides"][index])
-                outer = item["x"] + item["columns"][index if index == 0 else index + 1].center().x
+                column = item["columns"][index if index == 0 else index + 1]
+                outer = item["x"] + column.center().x
+                x, contact = gate_contact(item, item["gates"][index], item["gate_sides"][index],
+                                          outer if item["length"] < 0.3 else None)
+                end = item["y"] + (column.top if contact > item["y"] + column.top else column.bottom)
                 box(METAL1, min(x, outer) - 0.08, contact - 0.13, max(x, outer) + 0.08, contact + 0.13)
-                box(METAL1, outer - 0.08, min(edge, contact), outer + 0.08, max(edge, contact))
+                box(METAL1, outer - 0.08, min(end, contact), outer + 0.08, max(end, contact))
 
 # Run each join up through its channels, and the VSS drops from the top channel to the rail
 for net, spots in joins.items():
