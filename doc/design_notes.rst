@@ -214,6 +214,16 @@ there gave extracted delays from 0.8 to 1.9 ns at the slow corner. The drawn
 slice keeps every coupling from EQ or EQB to a, b, n3, s and x under 0.3 fF,
 and its complementary latch nets match within 0.1 fF.
 
+Other device sizes, such as those of the circuit faults, are drawn by the same
+rules. A PMOS strip too long for LU.a (every P+ diffusion within 20 um of a
+well tie) is drawn in equal parts with a tie of its well between them. A gate
+shorter than 0.3 um whose neighbouring columns both carry stubs on its contact
+side is contacted over a free column that it shares with another gate of its
+own net, or beyond the strip's end if it is an outer gate, and a short dummy
+is contacted over its outer column. On fingers narrower than a contact, the
+gate pads keep their distance from the diffusion that the kit widens round
+the contacts.
+
 Magic's extraction of the drawn slice (``make extract``) gives these wiring
 capacitances, each the sum over every coupling of the net. The first column
 is the layout with the latch across the slice's channels.
