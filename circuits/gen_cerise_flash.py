@@ -5,8 +5,8 @@ from pathlib import Path
 
 SLICES = 31
 
-# wire estimates for nets that cross the array: 12 um slice pitch, about 0.2 fF/um of Metal2
-PITCH_FF = 2.4
+# wire estimates for nets that cross the array: the drawn slice's 17.8 um pitch, about 0.2 fF/um of Metal2
+PITCH_FF = 3.56
 
 
 def top(name, ports, supply):

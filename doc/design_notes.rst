@@ -415,74 +415,117 @@ correction.
 Drawn slice in the converter
 ----------------------------
 
-``make drawn`` places the merged extraction in all 31 positions, from
-``drawn/drawn.toml`` outside CI, and runs the delay, offset, power and ramp
-benches. The models configuration in ``signoff/`` keeps the schematic slice,
-because with the drawn slice the converter misses the power rows and the
-code 101 offset row that the schematic meets.
+``signoff/cerise_flash.toml`` places the project's merged extraction of the
+drawn slice (``make extract``) in all 31 positions, and
+``signoff/slice.toml`` signs the same file against the schematic with the
+kit's DRC and LVS. Every transient, trip and model row of the converter
+therefore runs on the drawn slice. The two offset rows of the specification
+and the project keep the schematic comparator and latch, because the
+specification sets mismatch on the schematic. The project's own row
+``offset_sigma_drawn`` runs the same search on the drawn slice (limit
+3.5 mV), because the model's offsets are to follow the drawn slice.
+
+Power with the drawn slice
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the clock held low, the static power was 3.21 mW at code 000 (slices
+3.14 mW) and 0.18 mW at code 101 (slices 0.11 mW, bias and references
+0.07 mW), from the power bench on the schematic before the changes below.
+Almost all of code 101's power is therefore switching D that does not scale
+with the code. With P000 = S000 + D + 0.25 mW (the comparators' own dynamic
+current at code 000) and P101 = 0.18 mW + D, the 5 mW limit and the 3x ratio
+hold together only while D stays under 1.49 mW.
+
+The steps below were each measured with the power bench at typical on the
+drawn slice in all 31 positions (scratch ``signoff sim`` runs of the
+converter's configuration, each a single run).
 
 .. list-table::
    :header-rows: 1
 
-   * - Row
-     - Tail beside the latch
-     - Latch across the channels
-     - Schematic slice
-   * - ``delay_slow`` (ns)
-     - 1.18
-     - 1.05
-     - 1.00
-   * - ``offset_sigma`` (mV)
-     - 5.89
-     - 5.55
-     - 3.36
-   * - ``offset_sigma_code101`` (mV)
-     - 4.85 (39 of 40 runs)
-     - 3.88
-     - 2.98
-   * - ``power_code000`` (mW)
-     - 5.46
+   * - Step
+     - Code 000 (mW)
+     - Code 101 (mW)
+     - Ratio
+     - Clock driver, 000/101 (mW)
+     - Slices, 000/101 (mW)
+     - Encoder, 000/101 (mW)
+   * - latch across the channels, own junctions (W1)
      - 5.34
-     - 4.84
-   * - ``power_ratio``
-     - 2.69
-     - 2.56
-     - 3.10
-   * - ``ramp_typical_missing``, ``ramp_typical_order``
-     - 0, 0
-     - 0, 0
-     - 0, 0
+     - 1.84
+     - 2.91
+     - 0.54/0.54
+     - 4.43/1.10
+     - 0.30/0.12
+   * - latch as a cell of two rows, tap cap over the slice
+     - 5.08
+     - 1.80
+     - 2.83
+     - 0.50/0.51
+     - 4.23/0.93
+     - 0.28/0.29
+   * - latch second stage, reset switch a to n3, its dummies, the local EQB
+       inverter and the clock line drivers at half width, latch input pair
+       at 4u/0.26u
+     - 5.00
+     - 1.39
+     - 3.58
+     -
+     -
+     -
+   * - followers at half their current, array wires at the drawn 17.8 um
+       pitch (this release)
+     - 4.79
+     - 1.52
+     - 3.16
+     - 0.44/0.44
+     - 3.94/0.64
+     - 0.34/0.36
 
-The two drawn columns each come from one ``make drawn`` run of that layout,
-made before the ladder taps had their decoupling caps and before the latch
-was redrawn as a cell of two rows (see Layout of the slice). ``make drawn``
-has not been run with the slice of this release. The caps draw no current
-and the offset and delay benches drive one slice from a tap source, so only
-the ramp column could move with them. The schematic column comes from the
-sign-off run in the README.
+The third step's run had the clock lines at 104 fF and the encoder's bit
+lines at their earlier 74 fF, so only its totals are given. The last step
+raised every line that crosses the column to 110 fF (552 um at 0.2 fF/um),
+which is why the encoder grew. Code 101's encoder power differs from code
+000's because the code 101 comparators do not settle at 250 MS/s, so the
+thermometer code and the bit lines switch differently.
 
-The slice with the latch across the channels cut the wiring of b, OUT and
-REF by a third to a half against the first one, and
-the comparator's gain at the strobe rose from 2.4 to 2.7 (margin over the
-10 mV overdrive, scratch runs of the delay deck at typical), against about
-3.5 on the schematic. The offsets fell with it but stay well above the
-schematic's, because the latch's own offset also grows with the capacitance
-on its nodes. In scratch runs of the offset deck on the earlier layout with
-seeds 1 to 16, the latch free of mismatch gave 2.3 mV (2.2 mV on the
-schematic), and with only its input pair or only its second stage free of
-mismatch 4.4 and 4.5 mV, so each adds about 3.7 mV.
+The nets of the slice that switch every cycle (dn, dp, one of op and on,
+one of opb and onb, t1, t2, CLKL, CLKLB, EQ and EQB) carry 22.3 fF of wiring
+in this release's extraction, 0.25 mW over 31 slices at 1.2 V and 250 MHz,
+against 39.0 fF and 0.43 mW with the latch across the channels. This split
+is computed from the extraction, not simulated per net. Of the slices' 0.64
+mW at code 101, about 0.11 mW is static and 0.25 mW is this wiring, which
+leaves about 0.28 mW for the devices. At code 000 the followers at half
+their current take about 0.25 mW off the static power (31 slices, two
+followers of about 3.3 uA each, 1.2 V).
 
-Power does not follow the wiring down. By block, the converter with the
-latch across the channels spends 4.43 and 1.16 mW in the slices at codes 000
-and 101 (schematic 4.01 and 0.73), 0.30 and 0.32 mW in the encoder (0.23 and
-0.24) and 0.54 mW in the clock driver at both codes (0.52 and 0.53), from the
-same ``make drawn`` run. The nets that switch every cycle in a slice (dn and
-dp, one of op and on, one of opb and onb, t1, t2, the clocks and EQ and EQB)
-carried 39.0 fF of wiring there, which is 0.43 mW over 31 slices at 1.2 V and
-250 MHz at every code, and the 3x ratio needs code 101 at or below 1.78 mW.
-The latch as a cell of two rows carries 21.9 fF (0.24 mW), which removes
-0.19 mW of the 0.3 mW. Smaller latch devices, or a reset scheme that switches
-fewer gates, must find the rest.
+The ratio budget is then P000 - 3 P101 = 4.79 - 4.55 = 0.24 mW of margin.
+The aim of 4.6 mW and a ratio of 3.4, which would leave room for the offset
+work to come, is not reached. The encoder's bit lines and virtual grounds
+(0.34 mW with the column's real length) and the clock driver (0.44 mW) are
+the largest fixed parts left beside the slices.
+
+The reset switch from a to n3 at 2u (from 4u), the latch's second stage at
+half width and the followers at half current were checked on the drawn
+slice with the delay bench at slow (1.09 ns at vtap 0.11 V, both decisions
+right) and the latch's second stage also at typical and fast. With the
+second stage at half width and l = 0.26u as well, the latch missed both
+decisions at vtap 0.41 V and the up decision at 0.11 V at slow, with 47 mV
+of margin at the strobe.
+
+The well tied to s carries 108.4 um2 and 88.0 um of n-well edge, and the
+well tied to x 34.6 um2 and 31.7 um. With the kit's junction data for an
+n-well over the substrate (70 aF/um2 and 0.47 fF/um of edge at zero bias,
+the isolation-box diode of the kit's diode models) and about 0.75 V of
+reverse bias, that is about 38 fF on s and 14 fF on x, which neither the
+schematic nor the extraction holds. One delay run at slow on the drawn
+slice with 50 fF on s and 15 fF on x gave 0.72 ns against 1.05 ns without
+them, and margins of 61.5/36.5 against 47.2/25.5 mV, so leaving the wells
+out is pessimistic for the delay. The drawn offset search gave 4.44 mV with
+them and 4.60 mV without (40 samples each, typical), within the spread of a
+40-sample sigma. Both runs used the slice before the latch was redrawn and
+before the resizing above. A capacitor in the schematic would break the
+slice's LVS, so the wells stay out of both views.
 
 Calibration logic
 -----------------

@@ -382,8 +382,14 @@ integrator meet it. Each finding was seen in a run or a file. Rows marked
        on node a had as = 19.8 um2 and ps = 256 um). With each device's own
        area the delay margins at slow rose from 39.3/22.6 to 44.0/25.3 mV.
      - costs margin
-     - W1_FIX
-     - W1_COVER
+     - ``scripts/merge_fingers.py`` gives every source and drain that is empty
+       or larger than its own PCell could draw the diffusion of that PCell
+       (0.34 um end columns, 0.38 um shared columns), merges only fingers of
+       one width, and prints what it replaced per net. Both configurations
+       sign this netlist (``extracted`` key of ``signoff/slice.toml``).
+       signoff's own extraction carries the same lumps and stands in
+       ``signoff/pending`` as a 'tool:' row.
+     - ``tests/test_merge_fingers.py``; ``lvs`` and ``pex`` of ``signoff/slice.toml``
    * - W2
      - The drawn latch's wiring costs 0.43 mW at every code. The nets that
        switch each cycle carried 38.9 fF of wiring a slice, because every
@@ -405,8 +411,11 @@ integrator meet it. Each finding was seen in a run or a file. Rows marked
        by 37 um cmim cannot sit beside a 16.76 um pitch, and nothing
        extracted its coupling to the slice.
      - blocks the drawn slice
-     - W4_FIX
-     - W4_COVER
+     - A cap_cmim of 84.4 by 16.2 um (2.059 pF extracted) in the slice, drawn
+       by ``layout/slice.py`` over the left 85 um of the slice with TAP on
+       the top plate and VSS on the Metal5 plate, which shields the slice's
+       wiring; the top level no longer adds its own.
+     - ``drc``, ``lvs`` and ``pex`` of ``signoff/slice.toml``; ``agreement``
    * - W5
      - The latch's inputs saw unequal surroundings. OUT and REF carried 4.32
        and 3.61 fF, CLKL coupled 0.142 fF onto REF and 0.078 fF onto OUT,
@@ -415,8 +424,14 @@ integrator meet it. Each finding was seen in a run or a file. Rows marked
        common-centroid, and VIN's gate contacts sat among the pair's drain
        stubs while TAP's did not.
      - costs margin
-     - W5_FIX
-     - W5_COVER
+     - The followers are mirrored over the latch, so OUT and REF carry 2.40
+       and 2.41 fF and most aggressors couple equally onto both; four
+       couplings still differ by more than 10 % (VSS, op against on, T
+       against TB, b against a), which the design notes list. M5 and M7 are
+       16 and 8 fingers of 1.75 um in one common-centroid strip, the pair's
+       gates are contacted alike above it, and a substrate tie ring runs
+       round the loads.
+     - extraction (``make extract``); ``delay`` at slow
    * - W6
      - The offset budget's largest term was understated and the latch's
        second stage left out. Measured referral at typical: M4/M6 at 2.0 mV
@@ -460,8 +475,10 @@ integrator meet it. Each finding was seen in a run or a file. Rows marked
        allowed 20 minutes against 10 to 12 alone, and ``make signoff``
        stopped before ``signoff/slice.toml`` ran.
      - blocks landing
-     - W10_FIX
-     - W10_COVER
+     - Each bench's time-out is at least twice its time alone (ramp 30
+       minutes, ramp125 40), and ``make signoff`` runs every configuration
+       before it fails.
+     - ``.ci/run`` on a clean clone
    * - W11
      - The ladder taps dip when the clock starts: at mid-scale tap 16 fell
        from 0.2600 to 0.2529 V within two cycles and recovered with a time
@@ -487,5 +504,8 @@ integrator meet it. Each finding was seen in a run or a file. Rows marked
        coverage. The README said that ``make ramp`` writes
        ``doc/ramp_typical.png``, and the ramp plot hides sub-LSB error.
      - minor
-     - W13_FIX
+     - The fault's note says that its two fingers sit side by side; the
+       tail_length and input_pair faults now draw and extract their patched
+       slice before their rows run; R2, R6, R9 and R12 are rewritten. The
+       README and the ramp plot follow in the model and datasheet work.
      - reading
