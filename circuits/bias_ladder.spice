@@ -2,11 +2,9 @@
 
 .subckt bias_ladder VDD VSS VB0 VB1 VB2 VB3 VB4 VB5
 
-* diode: 265 fingers of 1.75 um by 1 um, so VB5 gives each of the 16 fingers of M5 a 265th of
+* diode: 232 fingers of 2 um by 1 um, so VB5 gives each of the 14 fingers of M5 a 232nd of
 * the string current; code 101 runs near 1.8 uA because the converter's fixed power sets the 3x ratio
-* The diode keeps the 464 um of the earlier 232 fingers of 2 um. 232 fingers of 1.75 um raised
-* the tail by 4 % at code 000 and 14 % at code 101 (operating point, typical).
-xmb VB5 VB5 VDD VDD sg13_lv_pmos w=463.75u l=1u ng=265 as=79.135p ad=79.135p ps=92.19u pd=92.19u
+xmb VB5 VB5 VDD VDD sg13_lv_pmos w=464u l=1u ng=232 as=79.56p ad=78.88p ps=83.56u pd=78.88u
 
 * tap steps for about 53, 22, 12, 6.4, 3.5 and 1.8 uA in M5 at typical
 xr5 VB5 VB4 VSS rppd w=2u l=6.3u

@@ -2,39 +2,37 @@
 
 .subckt clock_driver VDD VSS CLK CLKL CLKLB PRE EVAL CLKR EQ
 
-* input buffer, sized for the register clock and the delay lines behind it
-xn1 ckb CLK VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xp1 ckb CLK VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+* input buffer, sized for the register clock and the delay line behind it
+xn1 ckb CLK VSS VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xp1 ckb CLK VDD VDD sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 
 * register clock, two stages only because D must be valid 0.3 ns after the edge
-xn2 CLKR ckb VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xp2 CLKR ckb VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+xn2 CLKR ckb VSS VSS sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
+xp2 CLKR ckb VDD VDD sg13_lv_pmos w=12u l=0.13u ng=3 as=2.88p ad=2.88p ps=17.44u pd=17.44u
 
 * latch clock, a pulse from the rising edge of CLK until eq13 falls
-* The line drivers are half their first width, because the latch and reset gates
-* that they drive shrank; CLKL still rises about 0.21 ns after CLK at slow.
 * Thirteen stages give the latch and its SR stage time to settle at code 101
 * and the fast corner, where OUT and REF sit near 0.5 V. EQ rises two stages
 * before the pulse ends, so the kick of the precharge lands on a comparator
 * that is held.
-xn3 ckl CLK nk VSS sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-xn3b nk eq13 VSS VSS sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-xp3 ckl CLK VDD VDD sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-xp3b ckl eq13 VDD VDD sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-xn4 CLKL ckl VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
-xp4 CLKL ckl VDD VDD sg13_lv_pmos w=8u l=0.13u ng=4 as=2.72p ad=1.52p ps=17.4u pd=9.52u
+xn3 ckl CLK nk VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xn3b nk eq13 VSS VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xp3 ckl CLK VDD VDD sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xp3b ckl eq13 VDD VDD sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xn4 CLKL ckl VSS VSS sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+xp4 CLKL ckl VDD VDD sg13_lv_pmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
 
 * latch clock complement, the same pulse inverted
 * Three stages at a lower fanout than the two of CLKL, so that the edges of
 * both lines meet within about 20 ps at every corner.
-xn5 lb0 CLK nl VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xn5b nl eq13 VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xp5 lb0 CLK VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xp5b lb0 eq13 VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xn6 lb1 lb0 VSS VSS sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-xp6 lb1 lb0 VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
-xn7 CLKLB lb1 VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
-xp7 CLKLB lb1 VDD VDD sg13_lv_pmos w=8u l=0.13u ng=4 as=2.72p ad=1.52p ps=17.4u pd=9.52u
+xn5 lb0 CLK nl VSS sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xn5b nl eq13 VSS VSS sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xp5 lb0 CLK VDD VDD sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xp5b lb0 eq13 VDD VDD sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xn6 lb1 lb0 VSS VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xp6 lb1 lb0 VDD VDD sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+xn7 CLKLB lb1 VSS VSS sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+xp7 CLKLB lb1 VDD VDD sg13_lv_pmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
 
 * delay the precharge start
 * Five small inverters put the fall of PRE about 200 ps after CLKR at typical
@@ -59,16 +57,16 @@ xp13 PRE ckd VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.6
 xp14 PRE CLK VDD VDD sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
 
 * sense the precharge line
-xn15 preb PRE VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xp15 preb PRE VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xn15 preb PRE VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xp15 preb PRE VDD VDD sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * row enable, EVAL = not (CLK or preb)
 * EVAL rises only once PRE itself is high, so the footers never fight the
 * precharge. The NMOS on CLK is wide so that EVAL is low before CLKR rises.
 xn16 EVAL CLK VSS VSS sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 xn17 EVAL preb VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xp16 en CLK VDD VDD sg13_lv_pmos w=8u l=0.13u ng=4 as=2.72p ad=1.52p ps=17.4u pd=9.52u
-xp17 EVAL preb en VDD sg13_lv_pmos w=8u l=0.13u ng=4 as=2.72p ad=1.52p ps=17.4u pd=9.52u
+xp16 en CLK VDD VDD sg13_lv_pmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+xp17 EVAL preb en VDD sg13_lv_pmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
 
 * delay chain for the latch pulse and the comparator reset
 * eq13 is wider because it also ends the latch pulse.
@@ -112,10 +110,9 @@ xp52 eqp eqa VDD VDD sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.6
 xn53 EQ eqp VSS VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xp53 EQ eqp VDD VDD sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 
-* CLKL, CLKLB and EQ lines along the column of 31 slices at the 17.8 um pitch,
-* about 552 um of Metal2 each at 0.2 fF/um
-cw1 CLKL VSS 110f
-cw2 CLKLB VSS 110f
-cw3 EQ VSS 110f
+* CLKL, CLKLB and EQ lines to the 31 slices, about 370 um of Metal2 each at 0.2 fF/um
+cw1 CLKL VSS 75f
+cw2 CLKLB VSS 75f
+cw3 EQ VSS 75f
 
 .ends clock_driver

@@ -2,11 +2,11 @@
 
 .subckt comparator VDD VSS INP INN VBIAS EQ OUT REF
 
-* tail in 1.75 um fingers like the bias diode; 53 uA at code 000 and typical
-xm5 s VBIAS VDD VDD sg13_lv_pmos w=28u l=1u ng=16 as=5.355p ad=4.76p ps=9.62u pd=5.44u
+* tail in 2 um fingers like the bias diode; 53 uA at code 000 and typical
+xm5 s VBIAS VDD VDD sg13_lv_pmos w=28u l=1u ng=14 as=5.44p ad=4.76p ps=9.44u pd=4.76u
 
-* copy of the tail into node b, M7/M5 = 1/2, even finger counts for a common-centroid strip
-xm7 x VBIAS VDD VDD sg13_lv_pmos w=14u l=1u ng=8 as=2.975p ad=2.38p ps=6.9u pd=2.72u
+* copy of the tail into node b, M7/M5 = 1/2
+xm7 x VBIAS VDD VDD sg13_lv_pmos w=14u l=1u ng=7 as=2.72p ad=2.72p ps=6.72u pd=6.72u
 
 * cascode with its gate on the tap holds x 40 to 55 mV above s, so M7 sees nearly
 * the drain voltage of M5 at every tap; half the width of M1 keeps b light
@@ -24,32 +24,29 @@ xm4 a a VSS VSS sg13_lv_nmos w=16u l=1.2u ng=8 as=3.4p ad=2.72p ps=7.4u pd=2.72u
 * gain stage: M6/M4 = 1 = 2 M7/M5, so i6 = i7 at balance
 xm6 b a VSS VSS sg13_lv_nmos w=16u l=1.2u ng=8 as=3.4p ad=2.72p ps=7.4u pd=2.72u
 
-* source follower into the latch at a sixteenth of the tail current
-* Half the first cut's current saves about 0.25 mW at code 000, and the follower still
-* settles OUT within the track time; the latch's input pair sees the same kick.
-xm8 OUT VBIAS VDD VDD sg13_lv_pmos w=1.75u l=1u as=0.595p ad=0.595p ps=4.18u pd=4.18u
+* source follower into the latch at an eighth of the tail current
+xm8 OUT VBIAS VDD VDD sg13_lv_pmos w=3.5u l=1u as=1.19p ad=1.19p ps=7.68u pd=7.68u
 xm9 VSS b OUT VDD sg13_lv_pmos w=4u l=0.5u ng=2 as=1.36p ad=0.68p ps=5.36u pd=0.68u
 
 * latch reference: the same follower on node a, because b balances at a
-xm8r REF VBIAS VDD VDD sg13_lv_pmos w=1.75u l=1u as=0.595p ad=0.595p ps=4.18u pd=4.18u
+xm8r REF VBIAS VDD VDD sg13_lv_pmos w=3.5u l=1u as=1.19p ad=1.19p ps=7.68u pd=7.68u
 xm9r VSS a REF VDD sg13_lv_pmos w=4u l=0.5u ng=2 as=1.36p ad=0.68p ps=5.36u pd=0.68u
 
 * reset while EQ is high: a to n3 and b to a, so that no decision remembers the last
-* xme1 at 2u keeps the delay at slow and node b's start within 12 mV of balance on the
-* drawn slice; 4u put 4 fF more on EQ and on the dummies in every slice.
-xme1 a EQ n3 VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* xme1 holds a and n3 within about 15 mV at slow while the pair steers its whole current.
+xme1 a EQ n3 VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xme2 b EQ a VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * dummies on EQB take back the charge that the switches release
 * xmd3 is a third of xme2 rather than a half: that balanced the margins of the
 * two step directions in the delay bench at all three corners.
-xmd1 a EQB a VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmd2 n3 EQB n3 VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmd3 b EQB b VSS sg13_lv_nmos w=0.7u l=0.13u as=0.238p ad=0.238p ps=2.08u pd=2.08u
+xmd1 a EQB a VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmd2 n3 EQB n3 VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmd3 b EQB b VSS sg13_lv_nmos w=0.7u l=0.13u as=0.24p ad=0.24p ps=2.08u pd=2.08u
 xmd4 a EQB a VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * local EQB, so that the dummies switch within a gate delay of the switches
-xmqn EQB EQ VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xmqp EQB EQ VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xmqn EQB EQ VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmqp EQB EQ VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 .ends comparator

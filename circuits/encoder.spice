@@ -37,12 +37,11 @@ xp3 OUT BL VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * footer, three times the row device because it also drains the virtual ground
 xn4 VG EVAL VSS VSS sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
 
-* bit line and virtual ground across the 31 rows, which sit beside their slices at
-* the 17.8 um pitch, about 552 um of Metal2 each at 0.2 fF/um
+* bit line and virtual ground across the 31 rows, about 370 um of Metal2 each at 0.2 fF/um
 * Both are dynamic nodes that float at DC in one clock phase or the other, so an
 * operating point of the encoder needs rshunt (1e12 is enough) in the deck.
-cw1 BL VSS 110f
-cw2 VG VSS 110f
+cw1 BL VSS 74f
+cw2 VG VSS 74f
 
 .ends encoder_column
 

@@ -5,8 +5,8 @@ from pathlib import Path
 
 SLICES = 31
 
-# wire estimates for nets that cross the array: the drawn slice's 17.8 um pitch, about 0.2 fF/um of Metal2
-PITCH_FF = 3.56
+# wire estimates for nets that cross the array: 12 um slice pitch, about 0.2 fF/um of Metal2
+PITCH_FF = 2.4
 
 
 def top(name, ports, supply):
@@ -28,6 +28,16 @@ def top(name, ports, supply):
         lines.append(f"xs{k} {supply['slices']} VSS VIN VBIAS {low} TAP{k} CLKL CLKLB EQ T{k} TB{k} slice")
     lines += [
         f"xtop TAP{SLICES} VREFP ladder_top",
+        "",
+        "* tap decoupling, 2.06 pF of MIM on each tap, meant to sit over its slice (1369 of 2348 um2)",
+        "* Every VIN step moves the pair's common source, and M1's gate capacitance",
+        "* carries it onto the tap, about half the step; with the ladder's 800 ohm at",
+        "* mid-scale the taps were still up to 71 mV off at the next strobe. 1 pF left",
+        "* 12 mV, 2 pF leaves under 9 mV (agreement sine, typical, schematic).",
+    ]
+    for k in range(1, SLICES + 1):
+        lines.append(f"xdt{k} TAP{k} VSS cap_cmim w=37u l=37u")
+    lines += [
         "",
         "* encoder",
         f"xenc {supply['encoder']} VSS " + " ".join(f"T{k}" for k in range(1, SLICES + 1)) + " "

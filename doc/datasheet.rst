@@ -277,20 +277,22 @@ corner, 1.537 and 0.094 ns at the fast corner, and no routing violation
 Layout
 ------
 
-The comparator slice is drawn by ``layout/slice.py`` and is 128.0 by 17.8 um
-(2278 um2, the area figure of ``signoff run signoff/slice.toml``), with the
-2.06 pF MIM cap of its ladder tap drawn over it. It passes the kit's DRC and
-LVS. 31 slices abut into a column of 128.0 by 552 um (70,600 um2) with the
-reference ladder along its left edge.
+The comparator slice is drawn by ``layout/slice.py`` and is 140.1 by 16.8 um
+(2348 um2, the area figure of the sign-off run of ``signoff/slice.toml``). It
+passes the kit's DRC and LVS. 31 slices abut into a column of 140.1 by 520 um
+(72,800 um2) with the reference ladder along its left edge.
 
 .. image:: slice_layout.png
 
 The other blocks are not drawn. Their area is estimated from the drawn
 slice: its devices, each counted as its fingers with 0.5 um of diffusion
 between them and 0.6 um beside them, cover 428 um2, so the slice packs them
-at 5.3 times their own area. At that factor the encoder (with its five
+at 5.5 times their own area. At that factor the encoder (with its five
 sg13g2_dfrbpq_1 registers of 49 um2 each), the clock driver, the bias ladder
-and the bias mux take about 12,900 um2, and the 50 by 50 um cmim that
-decouples VBIAS about 2,700 um2 with its spacing. The whole macro is then
-about 86,000 um2 (0.09 mm2). This estimate has no limit and no run behind
+and the bias mux take about 13,300 um2, and the 50 by 50 um cmim that
+decouples VBIAS about 2,700 um2 with its spacing. The 2.06 pF MIM cap on
+each ladder tap (37 by 37 um) is meant to sit over its own slice, which uses
+no metal above Metal4, so it is counted in the column's area; it is not
+drawn. The whole macro is then
+about 89,000 um2 (0.09 mm2). This estimate has no limit and no run behind
 it beyond the slice's own area figure.

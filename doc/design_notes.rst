@@ -5,8 +5,11 @@ These notes give the hand sizing of the comparator, the figures that the
 benches returned, and every design failure met on the way, with its cause
 and fix. Figures marked *schematic* come from ngspice runs of the
 hand-written netlists with junction areas, and figures marked *extracted*
-from the drawn slice (``layout/slice.py``) extracted by Magic, alone in
-``signoff/slice.toml`` or in all 31 positions in ``make drawn``.
+from the drawn slice (``layout/slice.py``) extracted by Magic and merged by
+``scripts/merge_fingers.py``, alone in ``signoff/slice.toml`` or in all 31
+positions in ``signoff/cerise_flash.toml``. Figures from earlier releases
+name ``make drawn``, the target that placed the drawn slice in the converter
+outside CI before it was signed there.
 
 Comparator
 ----------
@@ -361,7 +364,7 @@ Magic writes every gate finger as a device of its own, 146 devices for the
 48 of the schematic. With 31 such slices a 40 ns piece of the ramp took 182 s
 against 71 s on the schematic, so the 397 ns ramp could not finish within its
 20-minute limit. ``scripts/merge_fingers.py`` merges fingers that share all
-four nets into one device with the schematic's ng, and keeps every
+four nets and one finger width into one device with the schematic's ng, and keeps every
 capacitor. The extraction holds no wire resistance, so the merge is exact
 apart from the junction sizes below. The same piece then took 74 s.
 
@@ -1056,22 +1059,63 @@ Offset sigma at code 101 (limit 3 mV, the project's own row, met on the schemati
        other 39 have a sigma of 4.85 mV (``make drawn``, see Drawn slice in
        the converter).
 
-The drawn slice in all 31 positions (not placed in the models configuration)
+The drawn slice in all 31 positions (placed in the models configuration)
     #. First drawn slice: offset sigma 7.1 mV with a mean of -12 mV, the
        delay bench decided the down step wrongly at typical and fast, and
        5.52 mW at code 000 (sign-off run with the layout key set).
     #. Mirrored latch with the tail beside it: 5.89 and 4.85 mV, 5.46 mW and
-       a ratio of 2.69 (``make drawn``).
+       a ratio of 2.69 (``make drawn``, since removed).
     #. Compact slice with the latch across the channels: 5.55 and 3.88 mV,
        5.34 mW and a ratio of 2.56, delay 1.05 ns at slow (``make drawn``).
+    #. Latch as a cell of two rows and the fixed power cut (this release):
+       4.79 mW and a ratio of 3.16, delay 1.09 ns at slow, drawn offset
+       4.68 mV at code 000 (scratch runs of the converter's configuration;
+       the README gives the clean-clone figures). The slice now stands in
+       all 31 positions of ``signoff/cerise_flash.toml``.
 
-    With the drawn slice the converter would miss ``power_code000``,
-    ``power_ratio`` and ``offset_sigma_code101``, which the schematic meets,
-    so the slice keeps its schematic in ``signoff/cerise_flash.toml``. The
-    analysis in Drawn slice in the converter shows the power ratio to bind:
-    the latch's switching wiring cost 0.43 mW at every code with the latch
-    across the channels, and costs 0.24 mW with the latch as a cell of two
-    rows, which ``make drawn`` has not run yet.
+Offset after the slice was redrawn
+    The offset rows run on the schematic comparator and latch, which the
+    ``offset`` deck now instantiates as cells beside the slice's segment and
+    its new tap cap, while the converter's configuration uses the drawn
+    slice. With this release the rows gave 3.97 mV at code 000 and 3.65 mV at
+    code 101 (40 samples each, typical, scratch run with the configuration
+    of the sign-off). Four 80-sample runs of the same seeds separate the
+    causes:
+
+    .. list-table::
+       :header-rows: 1
+
+       * - Circuit sizes
+         - Offset deck
+         - Code 000 (mV)
+         - Code 101 (mV)
+       * - earlier latch, reset and clock driver, this slice
+         - comparator and latch as cells
+         - 4.06
+         - 3.74
+       * - this release
+         - comparator and latch as cells
+         - 3.97
+         - 3.65
+       * - earlier latch, reset and clock driver, this slice
+         - slice on its schematic, as before
+         - 3.66
+         - 3.54
+       * - this release
+         - slice on its schematic, as before
+         - 3.59
+         - 3.51
+
+    The power cuts therefore leave the offset where it was or lower it
+    slightly (the latch's input pair at twice its area makes up for its
+    second stage at half). The rise from the earlier 3.36 and 2.98 mV comes
+    with this release's slice, which carries its tap cap and its tail in 16
+    and 8 fingers of 1.75 um, and with the order in which the seeds reach
+    the devices, which every change of the deck's hierarchy alters. A
+    40-sample sigma has a standard error near 11 %, so the four runs of one
+    deck cannot tell these two apart. ``offset_sigma_code101``, met at 2.98
+    mV before, is missed at 3.65 mV and stands in ``signoff/pending`` with
+    ``offset_sigma``, for the offset work that follows.
 
 Offset at code 011 (recorded, no row)
     With the design in ``circuits/`` the ``offset`` bench at code 011 (40

@@ -396,16 +396,25 @@ integrator meet it. Each finding was seen in a run or a file. Rows marked
        latch net crossed the 4.76 um channel between the rows. With the
        drawn slice the converter drew 5.34 mW and a ratio of 2.56.
      - blocks the drawn slice in the converter
-     - W2_FIX
-     - W2_COVER
+     - The latch is drawn as a cell of two rows (22.3 fF of switching wiring a
+       slice), and its second stage, the reset switch from a to n3 with its
+       dummies, the local EQB inverter and the clock line drivers are half
+       their width, with the followers at half their current. The converter
+       with the drawn slice gives 4.79 mW and a ratio of 3.16, short of the
+       4.6 mW and 3.4 aimed at (design notes, Power with the drawn slice).
+     - ``power`` on the drawn slice
    * - W3
      - The rows set on extracted slices (``ramp_corners_*``, ``dnl``,
        ``delay_slow``) were judged on the schematic, and the drawn slice's
        own delay row stays open because its bench holds the undrawn clock
        driver, bias ladder and bias mux.
      - blocks
-     - W3_FIX
-     - W3_COVER
+     - The slice's cell in ``signoff/cerise_flash.toml`` takes the merged
+       extraction, so every row of the converter but the two offset rows of
+       the schematic runs on the drawn slice. The slice's own delay row stays
+       open until the clock driver, bias ladder and bias mux are drawn.
+     - ``ramp``, ``trip``, ``delay``, ``power`` and the model on the drawn
+       slice; ``slice:spec:delay_slow`` in ``signoff/pending``
    * - W4
      - The 2.06 pF tap caps did not fit as the top level placed them: a 37
        by 37 um cmim cannot sit beside a 16.76 um pitch, and nothing

@@ -22,18 +22,13 @@ view.load_layer_props(os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
 view.max_hier()
 view.zoom_fit()
 
-# Hide the PCells' own annotation layers so that only the port labels show, and the tap cap's
-# plates and vias, so that the slice shows through the outline of its MIM
-hidden = {(63, 0), (51, 0), (52, 0), (67, 0), (125, 0), (126, 0), (129, 0)}
-outlined = {(36, 0)}
+# Hide the PCells' own annotation layers so that only the port labels show
+hidden = {(63, 0), (51, 0), (52, 0)}
 layer = view.begin_layers()
 while not layer.at_end():
     properties = layer.current()
-    source = (properties.source_layer, properties.source_datatype)
-    if source in hidden | outlined:
-        properties.visible = source in outlined
-        properties.dither_pattern = 1
-        properties.width = 2
+    if (properties.source_layer, properties.source_datatype) in hidden:
+        properties.visible = False
         view.set_layer_properties(layer, properties)
     layer.next()
 

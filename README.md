@@ -52,7 +52,7 @@ kit's mismatch models with fixed seeds. What is open, and why, stands in
 | \|INL\| from DC trip points (stretch) | 0.5 LSB | 0.011 LSB | typical | `trip`, schematic | met |
 | Offset sigma, code 000, 40 samples | 3 mV | 3.36 mV | typical | `offset`, schematic | open |
 | Delay, 10 mV overdrive, code 000, taps 0.11 and 0.41 V | 1.5 ns | 1.00 and 0.96 ns (down step; up 0.48 ns) | slow | `delay`, schematic | met on the schematic |
-| Delay on the drawn slice alone, taps 0.11 and 0.41 V | 1.5 ns | 0.84 and 0.83 ns | slow | `delay` in `signoff/slice.toml` by `signoff sim`, extracted slice | met; open while the blocks around it are undrawn |
+| Delay on the drawn slice alone, taps 0.11 and 0.41 V | 1.5 ns | 1.08 and 1.07 ns | slow | `delay` in `signoff/slice.toml`, extracted slice | met; open while the blocks around it are undrawn |
 | Offset sigma, code 101, 10 MS/s, 40 samples (own row) | 3 mV | 2.98 mV | typical | `offset`, schematic | met |
 | Trip shift, mean of 31 trip points minus taps, codes 000/011/101 (own row) | ±5 mV | 0.53/0.14/0.08, 0.64/0.15/0.08, 0.49/0.15/0.11 mV | typical, slow, fast | `trip`, schematic | met |
 | Node b before a step, from its balance level (own row) | 150 mV | 6.2, 8.2, 6.3 mV | typical, slow, fast | `delay`, schematic | met |
@@ -77,19 +77,16 @@ Power per bias code at 250 MS/s, typical, full-scale sine (`power` and
 | Power (mW) | 4.84 | 2.79 | 2.15 | 1.82 | 1.68 | 1.56 |
 
 The drawn slice passes the kit's DRC and LVS and the project's LU.b and
-wide-metal rule scripts. It is 128.0 by 17.8 um (2278 um2 in the sign-off
-report), with its tap's 2.06 pF MIM cap drawn over it and 216.6 fF of
-extracted wiring, of which 21.9 fF switches every cycle, and its picture is
-`doc/slice_layout.png`. The delay row above comes from `signoff sim` on this
-slice, not from the clean-clone run. The slice before it, with the latch
-across its channels, was placed in all 31 positions by `make drawn` (outside
+wide-metal rule scripts. It is 140.1 by 16.8 um (2348 um2 in the sign-off
+report) with 197.4 fF of extracted wiring, and its picture is
+`doc/slice_layout.png`. Placed in all 31 positions by `make drawn` (outside
 CI, Magic's extraction with the fingers merged, run before the ladder taps
-had their decoupling caps): the converter gave 1.05 ns delay at slow and a
-clean ramp at typical, but 5.34 mW at code 000, a ratio of 2.56 and offset
-sigmas of 5.55 and 3.88 mV at codes 000 and 101, so
+had their decoupling caps), the converter gave 1.05 ns
+delay at slow and a clean ramp at typical, but 5.34 mW at code 000, a ratio
+of 2.56 and offset sigmas of 5.55 and 3.88 mV at codes 000 and 101, so
 `signoff/cerise_flash.toml` keeps the schematic slice (see
 `doc/design_notes.rst`, Drawn slice in the converter, where three attempts
-are recorded). `make drawn` has not been run with this slice. The crossing runs
+are recorded). The crossing runs
 (`make crossings`, schematic) are listed in the design notes. The ramp's
 codes against the input are plotted in `doc/ramp_typical.png` (typical,
 schematic, from `make ramp`, which runs the `ramp` bench of
