@@ -5,11 +5,8 @@ These notes give the hand sizing of the comparator, the figures that the
 benches returned, and every design failure met on the way, with its cause
 and fix. Figures marked *schematic* come from ngspice runs of the
 hand-written netlists with junction areas, and figures marked *extracted*
-from the drawn slice (``layout/slice.py``) extracted by Magic and merged by
-``scripts/merge_fingers.py``, alone in ``signoff/slice.toml`` or in all 31
-positions in ``signoff/cerise_flash.toml``. Figures from earlier releases
-name ``make drawn``, the target that placed the drawn slice in the converter
-outside CI before it was signed there.
+from the drawn slice (``layout/slice.py``) extracted by Magic, alone in
+``signoff/slice.toml`` or in all 31 positions in ``make drawn``.
 
 Comparator
 ----------
@@ -158,202 +155,74 @@ Layout of the slice
 
 ``layout/slice.py`` draws one slice with the kit's PCells and reads every
 device size from ``circuits/``, so a change to a netlist reaches the drawn
-slice with ``make layout``. The slice is 128.0 um wide and 17.8 um tall, and
-the height is the pitch of the column of 31 slices (552 um). The ladder
+slice with ``make layout``. The slice is 140.1 um wide and 16.8 um tall, and
+the height is the pitch of the column of 31 slices (520 um). The ladder
 segment runs along the left edge, TAPLO on the bottom edge and TAP on the top
-edge, so the slices abut into a straight ladder. The comparator's PMOS
-devices sit in the upper row and its NMOS devices in the lower row, with
-Metal2 tracks in the channels beside each row and Metal3 joins between them.
-The input pair is one strip of 42 fingers in common-centroid order with a
-dummy at each end, in its own n-well on s. M3, M4 and M6 are interdigitated in
-one strip under the pair, and M5 and M7 share a strip of 16 and 8 fingers of
-1.75 um in mirrored common-centroid order. A substrate tie runs along VSS, and
-every n-well has ties. A substrate tie ring closes round the loads: the VSS
-tie below them, a contacted tie on each side, and above them a bar of P+ that
-their stubs cross in Metal1, contacted over their VSS columns.
+edge, so the slices abut into a straight ladder. PMOS devices sit in one row
+and NMOS devices in the other, with Metal2 tracks in the channels beside each
+row and Metal3 joins between them. The input pair is one strip of 42 fingers
+in common-centroid order with a dummy at each end, in its own n-well on s.
+M3, M4 and M6 are interdigitated in one strip under the pair, and M5 and M7
+in another. A substrate tie runs along VSS, and every n-well has ties at both
+ends.
 
-The upper row holds, from the left, the tail, the pair, the cascode and the
-followers. The lower row holds the loads under the pair, the reset switches
-and their dummies, the local EQB inverter and the latch. VIN, TAP and VBIAS
-are contacted on the outer side of the upper row, so the gate contacts of VIN
-and TAP sit alike among the pair's source stubs, and they run above the row
-with s and x. EQ and EQB run below the lower row.
-
-The latch and its EQB inverter form a cell of two rows of their own: the
-latch's NMOS devices in the lower row, its PMOS devices in a row just above
-the lower channel, and a local VDD rail over them. Each NMOS device stands
-under the PMOS device that shares its gate or drain, so that the shared gate
-crosses the channel in poly and the shared drain in Metal1, and no switching
-net reaches a track of the slice's other channels. Nets that join only
-columns of one row (t1, t2, n1, n2) get a Metal2 bar over that row instead of
-a track. The cell is two mirror images about an axis through the tail switch
-xmt1 and the precharge pair xmr1 and xmr2, which share VDD on the axis and
-whose gates meet the gate of xmt1 in poly. The tail switch xmt2 gives one finger to each
-half. Each half holds one output's drains, its inverter and the NAND that
-drives the held output, so only the cross-coupled gates and the held outputs
-cross the axis, on tracks that swap over there. No other net's track runs
-beside T or TB.
-
-The followers stand in the upper row over the latch, as mirror images about
-the same axis. OUT and REF leave them on the upper channel and drop on Metal3
-onto the middle columns of the latch's input pair, whose gates are contacted
-below the lower row. VSS from the followers drops on Metal4 beside the latch
-on both sides.
-
-The tap's 2.06 pF cap (``xc1`` in ``circuits/slice.spice``, 84.4 by 16.2 um)
-is drawn over the left 85 um of the slice with the kit's cmim PCell. TAP is
-the top plate on TopMetal1 (the first port of cap_cmim) and reaches the
-ladder's strap through a Metal5 island. VSS is the bottom plate on Metal5,
-which spans the slice's height, so the plates of neighbouring slices merge,
-and which shields the slice's wiring from TAP. The plate stays off the latch,
-where it added 0.9 fF to the switching wiring in a trial placement.
+The PMOS row holds, from the left, the tail (M5 and M7), the pair, the
+cascode, the followers, the local EQB inverter and the latch. The NMOS row
+holds the loads under the pair, the reset switches and their dummies, the
+other half of the EQB inverter and the latch. The latch follows the followers
+so that OUT and REF stay short, and they cross the latch's first half on
+Metal4 to drop onto its input pair at the axis. VBIAS and TAP are contacted
+on the outer side of the PMOS row, so they run above it with s and x, and EQ
+and EQB run below the NMOS row. The latch is drawn as two mirror images about
+an axis through its tail switches, in strips that share diffusion. Each half
+holds one output's drains and the other output's gates, and a latch net and
+its mirror get mirror-image tracks and joins. No other net's track runs beside
+T or TB.
 
 The script keeps clock and latch tracks away from the tracks of a, b, n3,
-OUT and REF, OUT away from REF, n3 between a and b, and VIN and TAP away from
-s, x and VBIAS. This matters more than it looks. In scratch runs made while
-the first slice was drawn, 0.5 fF from EQ to node B on the schematic moved
-the margin at the strobe by about 7 mV, and early layouts with 1 to 3 fF
-there gave extracted delays from 0.8 to 1.9 ns at the slow corner. The drawn
-slice keeps every coupling from EQ or EQB to a, b, n3, s and x under 0.3 fF,
-and its complementary latch nets match within 0.1 fF.
-
-Other device sizes, such as those of the circuit faults, are drawn by the same
-rules. A PMOS strip too long for LU.a (every P+ diffusion within 20 um of a
-well tie) is drawn in equal parts with a tie of its well between them. A gate
-shorter than 0.3 um whose neighbouring columns both carry stubs on its contact
-side is contacted over a free column that it shares with another gate of its
-own net, or beyond the strip's end if it is an outer gate, and a short dummy
-is contacted over its outer column. On fingers narrower than a contact, the
-gate pads keep their distance from the diffusion that the kit widens round
-the contacts.
+OUT and REF, OUT away from REF, and n3 between a and b. This matters more than
+it looks. In scratch runs made while the slice was drawn, 0.5 fF from EQ to
+node B on the schematic moved the margin at the strobe by about 7 mV, and
+early layouts with 1 to 3 fF there gave extracted delays from 0.8 to 1.9 ns
+at the slow corner. The drawn slice keeps every coupling from EQ or EQB to a,
+b, n3, s and x under 0.3 fF, and its complementary latch nets match within
+0.25 fF.
 
 Magic's extraction of the drawn slice (``make extract``) gives these wiring
 capacitances, each the sum over every coupling of the net. The first column
-is the layout with the latch across the slice's channels.
+is the earlier layout with the tail beside the latch (see Drawn slice in the
+converter).
 
 .. list-table::
    :header-rows: 1
 
    * - Net
-     - Latch across the channels (fF)
-     - Compact latch (fF)
+     - Earlier layout (fF)
+     - This layout (fF)
    * - a
+     - 50.2
      - 30.3
-     - 36.5
    * - b
+     - 17.8
      - 11.7
-     - 15.6
    * - n3
+     - 26.7
      - 24.3
-     - 25.3
    * - OUT, REF
+     - 8.5, 9.3
      - 4.3, 3.6
-     - 2.4, 2.4
-   * - dn, dp
-     - 4.6, 4.6
-     - 2.7, 2.7
    * - op, on
+     - 10.4, 9.4
      - 8.2, 8.3
-     - 5.6, 5.5
-   * - opb, onb
-     - 3.3, 3.4
-     - 1.4, 1.4
-   * - t1, t2
-     - 3.8, 1.3
-     - 1.4, 1.4
-   * - CLKL, CLKLB
-     - 2.0, 0.7
-     - 0.8, 0.9
+   * - dn, dp
+     - 6.3, 6.3
+     - 4.6, 4.6
    * - EQ, EQB
+     - 3.2, 5.0
      - 4.1, 6.4
-     - 2.3, 2.8
-   * - nets that switch every cycle
-     - 39.0
-     - 21.9
    * - all nets
+     - 235.6
      - 197.4
-     - 216.6
-
-The nets that switch every cycle are dn, dp, one of op and on, one of opb and
-onb, t1, t2, CLKL, CLKLB, EQ and EQB. Their 21.9 fF cost 0.24 mW over 31
-slices at 1.2 V and 250 MHz, against 0.43 mW before. Nodes a and b carry more
-than before, because they now rise to the top channel to reach the followers
-over the latch, beside the followers' VSS track.
-
-OUT and REF see mirror images of each other. The couplings onto them, by
-aggressor (fF), are:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Aggressor
-     - Onto OUT
-     - Onto REF
-   * - CLKL
-     - 0.007
-     - 0.007
-   * - CLKLB
-     - 0.024
-     - 0.024
-   * - t1
-     - 0.093
-     - 0.093
-   * - t2
-     - 0.084
-     - 0.084
-   * - VBIAS
-     - 0.129
-     - 0.129
-   * - VDD
-     - 0.561
-     - 0.560
-   * - VSS
-     - 0.867
-     - 1.006
-   * - dn onto OUT, dp onto REF
-     - 0.074
-     - 0.074
-   * - op onto OUT, on onto REF
-     - 0.072
-     - 0.040
-   * - T onto OUT, TB onto REF
-     - 0.060
-     - 0.083
-   * - b onto OUT, a onto REF
-     - 0.189
-     - 0.106
-   * - OUT and REF together
-     - 2.404
-     - 2.414
-
-The latch's own nets are compared with their mirror images. What is left
-unbalanced comes from xmt1, whose 0.5 um cannot be split into two fingers
-about the axis (its VSS column stands on REF's side), from the swap of the
-crossing tracks at the axis, and from a and b, which both arrive from the
-left.
-
-The n-wells tied to s and x carry a junction to the substrate that neither
-the schematic nor the extraction holds. ``make layout`` prints the drawn
-wells, so that you can estimate it from the kit's junction data:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Well
-     - Area (um2)
-     - Perimeter (um)
-   * - s (input pair)
-     - 108.4
-     - 88.0
-   * - x (cascode)
-     - 34.6
-     - 31.7
-   * - VDD (tail)
-     - 105.5
-     - 85.8
-   * - VDD (latch, EQB inverter and followers)
-     - 83.9
-     - 46.7
 
 ``signoff/slice.toml`` runs the kit's DRC, LVS and extraction on the slice
 and the delay row on the extracted slice alone. The project's own rule
@@ -418,18 +287,92 @@ correction.
 Drawn slice in the converter
 ----------------------------
 
-``signoff/cerise_flash.toml`` places the project's merged extraction of the
-drawn slice (``make extract``) in all 31 positions, and
-``signoff/slice.toml`` signs the same file against the schematic with the
-kit's DRC and LVS. Every transient, trip and model row of the converter
-therefore runs on the drawn slice. The two offset rows of the specification
-and the project keep the schematic comparator and latch, because the
-specification sets mismatch on the schematic. The project's own row
-``offset_sigma_drawn`` runs the same search on the drawn slice (limit
-3.5 mV), because the model's offsets are to follow the drawn slice.
+``make drawn`` places the merged extraction in all 31 positions, from
+``drawn/drawn.toml`` outside CI, and runs the delay, offset, power and ramp
+benches. The models configuration in ``signoff/`` keeps the schematic slice,
+because with the drawn slice the converter misses the power rows and the
+code 101 offset row that the schematic meets.
 
-Power with the drawn slice
-~~~~~~~~~~~~~~~~~~~~~~~~~~
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Tail beside the latch
+     - Compact slice (this release)
+     - Schematic slice
+   * - ``delay_slow`` (ns)
+     - 1.18
+     - 1.05
+     - 1.00
+   * - ``offset_sigma`` (mV)
+     - 5.89
+     - 5.55
+     - 3.36
+   * - ``offset_sigma_code101`` (mV)
+     - 4.85 (39 of 40 runs)
+     - 3.88
+     - 2.98
+   * - ``power_code000`` (mW)
+     - 5.46
+     - 5.34
+     - 4.84
+   * - ``power_ratio``
+     - 2.69
+     - 2.56
+     - 3.10
+   * - ``ramp_typical_missing``, ``ramp_typical_order``
+     - 0, 0
+     - 0, 0
+     - 0, 0
+
+The two drawn columns each come from one ``make drawn`` run of that layout
+(the compact slice is the one in this release), made before the ladder taps
+had their decoupling caps; ``make drawn`` has not been run since. The caps
+draw no current and the offset and delay benches drive one slice from a tap
+source, so only the ramp column could move. The schematic column comes from
+the sign-off run in the README.
+
+The compact slice cut the wiring of b, OUT and REF by a third to a half, and
+the comparator's gain at the strobe rose from 2.4 to 2.7 (margin over the
+10 mV overdrive, scratch runs of the delay deck at typical), against about
+3.5 on the schematic. The offsets fell with it but stay well above the
+schematic's, because the latch's own offset also grows with the capacitance
+on its nodes. In scratch runs of the offset deck on the earlier layout with
+seeds 1 to 16, the latch free of mismatch gave 2.3 mV (2.2 mV on the
+schematic), and with only its input pair or only its second stage free of
+mismatch 4.4 and 4.5 mV, so each adds about 3.7 mV.
+
+Power does not follow the wiring down. By block, the compact slice's
+converter spends 4.43 and 1.16 mW in the slices at codes 000 and 101
+(schematic 4.01 and 0.73), 0.30 and 0.32 mW in the encoder (0.23 and 0.24)
+and 0.54 mW in the clock driver at both codes (0.52 and 0.53), from the same
+``make drawn`` run. The nets that switch every cycle in a slice (dn and dp,
+one of op and on, one of opb and onb, t1, t2, the clocks and EQ and EQB)
+carry about 39 fF of wiring, which is 0.43 mW over 31 slices at 1.2 V and
+250 MHz at every code. The 3x ratio then needs code 101 at or below 1.78 mW,
+and no layout of this latch removes 0.3 mW of that wiring. A latch with
+smaller devices and fewer switching nodes, or a reset scheme that switches
+fewer gates, is the change that can close these rows.
+
+Fourth attempt: the slice redrawn and the fixed power cut
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The fourth attempt redrew the latch as a cell of two rows, put the tap's
+2.06 pF cap (84.4 by 16.2 um of cmim, TAP on the top plate) inside the slice
+and over it, drew M5 and M7 as 16 and 8 fingers of 1.75 um in one
+common-centroid strip with the bias diode in 265 such fingers, added a tie
+ring round the loads, and cut the fixed power. It placed the merged
+extraction in all 31 positions of the converter's configuration, with the
+offset rows on the schematic comparator and latch as cells of their own.
+The clean-clone run of that configuration met power but missed
+``ramp125_missing`` (1 code at typical), the model bench stopped at slow
+because a comparator was left undecided after the strobe in its step runs
+(T at 0.671 V), and the offset rows gave the figures below, so the attempt
+is not kept. Its layout stays in the project's history; the slice in
+``layout/`` and ``circuits/`` is the one of the third attempt.
+
+Power
+^^^^^
 
 With the clock held low, the static power was 3.21 mW at code 000 (slices
 3.14 mW) and 0.18 mW at code 101 (slices 0.11 mW, bias and references
@@ -477,7 +420,7 @@ converter's configuration, each a single run).
      -
      -
    * - followers at half their current, array wires at the drawn 17.8 um
-       pitch (this release)
+       pitch (fourth attempt)
      - 4.79
      - 1.52
      - 3.16
@@ -494,7 +437,7 @@ thermometer code and the bit lines switch differently.
 
 The nets of the slice that switch every cycle (dn, dp, one of op and on,
 one of opb and onb, t1, t2, CLKL, CLKLB, EQ and EQB) carry 22.3 fF of wiring
-in this release's extraction, 0.25 mW over 31 slices at 1.2 V and 250 MHz,
+in the fourth attempt's extraction, 0.25 mW over 31 slices at 1.2 V and 250 MHz,
 against 39.0 fF and 0.43 mW with the latch across the channels. This split
 is computed from the extraction, not simulated per net. Of the slices' 0.64
 mW at code 101, about 0.11 mW is static and 0.25 mW is this wiring, which
@@ -529,6 +472,52 @@ them and 4.60 mV without (40 samples each, typical), within the spread of a
 40-sample sigma. Both runs used the slice before the latch was redrawn and
 before the resizing above. A capacitor in the schematic would break the
 slice's LVS, so the wells stay out of both views.
+
+Offset
+^^^^^^
+
+In the fourth attempt the offset rows ran on the schematic comparator and
+latch, which its ``offset`` deck instantiated as cells beside the slice's
+segment and tap cap, while the converter's configuration used the drawn
+slice. With the fourth attempt the rows gave 3.97 mV at code 000 and 3.65 mV at
+code 101 (40 samples each, typical, scratch run with the configuration
+of the sign-off). Four 80-sample runs of the same seeds separate the
+causes:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Circuit sizes
+     - Offset deck
+     - Code 000 (mV)
+     - Code 101 (mV)
+   * - earlier latch, reset and clock driver, fourth attempt's slice
+     - comparator and latch as cells
+     - 4.06
+     - 3.74
+   * - fourth attempt
+     - comparator and latch as cells
+     - 3.97
+     - 3.65
+   * - earlier latch, reset and clock driver, fourth attempt's slice
+     - slice on its schematic, as before
+     - 3.66
+     - 3.54
+   * - fourth attempt
+     - slice on its schematic, as before
+     - 3.59
+     - 3.51
+
+The power cuts therefore leave the offset where it was or lower it
+slightly (the latch's input pair at twice its area makes up for its
+second stage at half). The rise from the earlier 3.36 and 2.98 mV comes
+with the fourth attempt's slice, which carries its tap cap and its tail in 16
+and 8 fingers of 1.75 um, and with the order in which the seeds reach
+the devices, which every change of the deck's hierarchy alters. A
+40-sample sigma has a standard error near 11 %, so the four runs of one
+deck cannot tell these two apart. Because ``offset_sigma_code101``, met at
+2.98 mV, would have been missed at 3.65 mV, this too keeps the attempt out
+of the release.
 
 Calibration logic
 -----------------
@@ -714,9 +703,10 @@ Scratch runs of the agreement sine (typical, schematic, one thread each):
      - 5.080 bits
      - -8.0 to 7.8 mV
 
-Each slice now carries 2.06 pF of MIM on its tap (84.4 by 16.2 um), drawn
-between Metal5 and TopMetal1 over the slice, so it adds no area (see Layout
-of the slice). It draws no current, where the stiffer ladder would add
+The top level now puts 2.06 pF of MIM (37 by 37 um) on each tap. The slice
+uses no metal above Metal4, so the cap can sit between Metal5 and TopMetal1
+over its own slice (1369 of the slice's 2348 um2) and add no area; it is
+not drawn yet. It draws no current, where the stiffer ladder would add
 32 uW to both ends of the power ratio. The ``agreement``
 bench then gives 5.071 bits on the transistors and 5.144 bits on the model,
 an error of 0.073 bits (typical, schematic). 3 pF gives no more on this
@@ -876,14 +866,6 @@ Fixed power against the 3x ratio
     1.8 uA of tail (a larger bias diode) and code 000 at 53 uA, because the
     fixed part, not the comparators, sets the ratio. With the 2u/0.26u latch
     pair the schematic gives 4.83 mW and 3.09.
-
-Latch wiring across the channels
-    With the latch spread along both rows of the slice, every latch net
-    crossed the 4.76 um channel between them on a Metal3 join, and the nets
-    that switch every cycle carried 39.0 fF in each slice, 0.43 mW over 31
-    slices at every bias code, which held the drawn slice's power ratio
-    under 3x. The latch is now a cell of two rows of its own, whose shared
-    gates and drains cross its channel in poly and Metal1 (21.9 fF).
 
 Extracted slice in the converter
     With the first drawn slice in all 31 positions, the sign-off run gave an
@@ -1059,63 +1041,28 @@ Offset sigma at code 101 (limit 3 mV, the project's own row, met on the schemati
        other 39 have a sigma of 4.85 mV (``make drawn``, see Drawn slice in
        the converter).
 
-The drawn slice in all 31 positions (placed in the models configuration)
+The drawn slice in all 31 positions (not placed in the models configuration)
     #. First drawn slice: offset sigma 7.1 mV with a mean of -12 mV, the
        delay bench decided the down step wrongly at typical and fast, and
        5.52 mW at code 000 (sign-off run with the layout key set).
     #. Mirrored latch with the tail beside it: 5.89 and 4.85 mV, 5.46 mW and
-       a ratio of 2.69 (``make drawn``, since removed).
-    #. Compact slice with the latch across the channels: 5.55 and 3.88 mV,
-       5.34 mW and a ratio of 2.56, delay 1.05 ns at slow (``make drawn``).
-    #. Latch as a cell of two rows and the fixed power cut (this release):
-       4.79 mW and a ratio of 3.16, delay 1.09 ns at slow, drawn offset
-       4.68 mV at code 000 (scratch runs of the converter's configuration;
-       the README gives the clean-clone figures). The slice now stands in
-       all 31 positions of ``signoff/cerise_flash.toml``.
+       a ratio of 2.69 (``make drawn``).
+    #. Compact slice (the layout in ``layout/``): 5.55 and 3.88 mV, 5.34 mW
+       and a ratio of 2.56, delay 1.05 ns at slow (``make drawn``).
+    #. Latch as a cell of two rows, tap cap in the slice, fixed power cut
+       (see Fourth attempt): 4.79 mW and a ratio of 3.16, delay 1.09 ns at
+       slow, but one code missed on the 125 MS/s ramp, an undecided
+       comparator in the model's step runs at slow, and offsets of 3.97 and
+       3.65 mV on the schematic and 4.68 mV drawn (clean-clone sign-off run
+       of that configuration). Not kept.
 
-Offset after the slice was redrawn
-    The offset rows run on the schematic comparator and latch, which the
-    ``offset`` deck now instantiates as cells beside the slice's segment and
-    its new tap cap, while the converter's configuration uses the drawn
-    slice. With this release the rows gave 3.97 mV at code 000 and 3.65 mV at
-    code 101 (40 samples each, typical, scratch run with the configuration
-    of the sign-off). Four 80-sample runs of the same seeds separate the
-    causes:
-
-    .. list-table::
-       :header-rows: 1
-
-       * - Circuit sizes
-         - Offset deck
-         - Code 000 (mV)
-         - Code 101 (mV)
-       * - earlier latch, reset and clock driver, this slice
-         - comparator and latch as cells
-         - 4.06
-         - 3.74
-       * - this release
-         - comparator and latch as cells
-         - 3.97
-         - 3.65
-       * - earlier latch, reset and clock driver, this slice
-         - slice on its schematic, as before
-         - 3.66
-         - 3.54
-       * - this release
-         - slice on its schematic, as before
-         - 3.59
-         - 3.51
-
-    The power cuts therefore leave the offset where it was or lower it
-    slightly (the latch's input pair at twice its area makes up for its
-    second stage at half). The rise from the earlier 3.36 and 2.98 mV comes
-    with this release's slice, which carries its tap cap and its tail in 16
-    and 8 fingers of 1.75 um, and with the order in which the seeds reach
-    the devices, which every change of the deck's hierarchy alters. A
-    40-sample sigma has a standard error near 11 %, so the four runs of one
-    deck cannot tell these two apart. ``offset_sigma_code101``, met at 2.98
-    mV before, is missed at 3.65 mV and stands in ``signoff/pending`` with
-    ``offset_sigma``, for the offset work that follows.
+    With the drawn slice the converter would miss ``power_code000``,
+    ``power_ratio`` and ``offset_sigma_code101``, which the schematic meets,
+    so the slice keeps its schematic in ``signoff/cerise_flash.toml``. The
+    analysis in Drawn slice in the converter shows the power ratio to bind:
+    the latch's switching wiring costs 0.43 mW at every code. The fourth
+    attempt closed the power rows. The 125 MS/s ramp, the latch's decision
+    at slow in the model's step runs and the offset rows then bind.
 
 Offset at code 011 (recorded, no row)
     With the design in ``circuits/`` the ``offset`` bench at code 011 (40

@@ -385,8 +385,9 @@ integrator meet it. Each finding was seen in a run or a file. Rows marked
      - ``scripts/merge_fingers.py`` gives every source and drain that is empty
        or larger than its own PCell could draw the diffusion of that PCell
        (0.34 um end columns, 0.38 um shared columns), merges only fingers of
-       one width, and prints what it replaced per net. Both configurations
-       sign this netlist (``extracted`` key of ``signoff/slice.toml``).
+       one width, and prints what it replaced per net. ``signoff/slice.toml``
+       signs this netlist through its ``extracted`` key, and ``make drawn``
+       places it in the converter.
        signoff's own extraction carries the same lumps and stands in
        ``signoff/pending`` as a 'tool:' row.
      - ``tests/test_merge_fingers.py``; ``lvs`` and ``pex`` of ``signoff/slice.toml``
@@ -396,35 +397,32 @@ integrator meet it. Each finding was seen in a run or a file. Rows marked
        latch net crossed the 4.76 um channel between the rows. With the
        drawn slice the converter drew 5.34 mW and a ratio of 2.56.
      - blocks the drawn slice in the converter
-     - The latch is drawn as a cell of two rows (22.3 fF of switching wiring a
-       slice), and its second stage, the reset switch from a to n3 with its
-       dummies, the local EQB inverter and the clock line drivers are half
-       their width, with the followers at half their current. The converter
-       with the drawn slice gives 4.79 mW and a ratio of 3.16, short of the
-       4.6 mW and 3.4 aimed at (design notes, Power with the drawn slice).
-     - ``power`` on the drawn slice
+     - To come. A fourth attempt (a latch of two rows with 22.3 fF of
+       switching wiring, the latch's second stage, the reset switch from a
+       to n3, its dummies, the local EQB inverter and the clock line drivers
+       at half width, the followers at half current) gave 4.79 mW and 3.16
+       on the drawn slice, but missed the 125 MS/s ramp, the model's step
+       runs at slow and the offset rows, so it was not kept (design notes,
+       Fourth attempt).
+     - ``power`` on the drawn slice (to come)
    * - W3
      - The rows set on extracted slices (``ramp_corners_*``, ``dnl``,
        ``delay_slow``) were judged on the schematic, and the drawn slice's
        own delay row stays open because its bench holds the undrawn clock
        driver, bias ladder and bias mux.
      - blocks
-     - The slice's cell in ``signoff/cerise_flash.toml`` takes the merged
-       extraction, so every row of the converter but the two offset rows of
-       the schematic runs on the drawn slice. The slice's own delay row stays
-       open until the clock driver, bias ladder and bias mux are drawn.
-     - ``ramp``, ``trip``, ``delay``, ``power`` and the model on the drawn
-       slice; ``slice:spec:delay_slow`` in ``signoff/pending``
+     - To come with W2; ``slice_in_converter`` stands in
+       ``signoff/pending``.
+     - ``ramp``, ``trip``, ``delay`` on the drawn slice (to come)
    * - W4
      - The 2.06 pF tap caps did not fit as the top level placed them: a 37
        by 37 um cmim cannot sit beside a 16.76 um pitch, and nothing
        extracted its coupling to the slice.
      - blocks the drawn slice
-     - A cap_cmim of 84.4 by 16.2 um (2.059 pF extracted) in the slice, drawn
-       by ``layout/slice.py`` over the left 85 um of the slice with TAP on
-       the top plate and VSS on the Metal5 plate, which shields the slice's
-       wiring; the top level no longer adds its own.
-     - ``drc``, ``lvs`` and ``pex`` of ``signoff/slice.toml``; ``agreement``
+     - To come. The fourth attempt drew an 84.4 by 16.2 um cmim (2.059 pF
+       extracted) inside the slice with TAP on the top plate and VSS on the
+       Metal5 plate, which passed DRC and LVS.
+     - ``drc``, ``lvs`` and ``pex`` of ``signoff/slice.toml`` (to come)
    * - W5
      - The latch's inputs saw unequal surroundings. OUT and REF carried 4.32
        and 3.61 fF, CLKL coupled 0.142 fF onto REF and 0.078 fF onto OUT,
@@ -433,14 +431,10 @@ integrator meet it. Each finding was seen in a run or a file. Rows marked
        common-centroid, and VIN's gate contacts sat among the pair's drain
        stubs while TAP's did not.
      - costs margin
-     - The followers are mirrored over the latch, so OUT and REF carry 2.40
-       and 2.41 fF and most aggressors couple equally onto both; four
-       couplings still differ by more than 10 % (VSS, op against on, T
-       against TB, b against a), which the design notes list. M5 and M7 are
-       16 and 8 fingers of 1.75 um in one common-centroid strip, the pair's
-       gates are contacted alike above it, and a substrate tie ring runs
-       round the loads.
-     - extraction (``make extract``); ``delay`` at slow
+     - To come. In the fourth attempt OUT and REF carried 2.40 and 2.41 fF
+       with the followers mirrored over the latch, M5 and M7 were 16 and 8
+       fingers of 1.75 um in one strip, and a tie ring ran round the loads.
+     - extraction (to come)
    * - W6
      - The offset budget's largest term was understated and the latch's
        second stage left out. Measured referral at typical: M4/M6 at 2.0 mV
@@ -513,8 +507,7 @@ integrator meet it. Each finding was seen in a run or a file. Rows marked
        coverage. The README said that ``make ramp`` writes
        ``doc/ramp_typical.png``, and the ramp plot hides sub-LSB error.
      - minor
-     - The fault's note says that its two fingers sit side by side; the
-       tail_length and input_pair faults now draw and extract their patched
-       slice before their rows run; R2, R6, R9 and R12 are rewritten. The
-       README and the ramp plot follow in the model and datasheet work.
+     - The fault's note and the configuration's comment are corrected, and
+       R2, R6, R9 and R12 are rewritten. The README and the ramp plot are to
+       come with the model and datasheet work.
      - reading
