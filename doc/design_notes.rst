@@ -368,8 +368,18 @@ The clean-clone run of that configuration met power but missed
 ``ramp125_missing`` (1 code at typical), the model bench stopped at slow
 because a comparator was left undecided after the strobe in its step runs
 (T at 0.671 V), and the offset rows gave the figures below, so the attempt
-is not kept. Its layout stays in the project's history; the slice in
-``layout/`` and ``circuits/`` is the one of the third attempt.
+is not kept. The causes of the ramp miss and of the undecided comparator
+were not analysed before the attempt was withdrawn. Its layout stays in the
+project's history; the slice in ``layout/`` and ``circuits/`` is the one of
+the third attempt.
+
+Rebuilding the planted circuit faults into that layout showed two faults of
+the layout script: the tail at l = 3u lost its EQB inverter's VDD stub,
+because a placement edge kept a float error of 1e-14 um that a filter
+compared exactly, and the minimum-size input pair shorted VIN to TAP,
+because every inner gate contact of a short strip was put at one place.
+Both were mended in that script, with the edges rounded to 1 nm and each
+contact placed over a free column of its own net.
 
 Power
 ^^^^^
