@@ -1204,7 +1204,9 @@ took 27 min 54 s on 8 cores with nothing else running. The agreement bench
 (about 12 minutes for its 96-sample transient) and the three corners of the
 model bench under the input-pair fault (338 s for the faults together) are
 the new long parts, so the 30-minute aim has little margin left. With the
-taps decoupled, ``.ci/run`` on a clean clone took 27 min 3 s on 8 cores.
+taps decoupled, ``.ci/run`` on a clean clone took 27 min 3 s on 8 cores. With the slice signed on the merged extraction and
+the ramp time-outs at 30 and 40 minutes, it took 25 min 9 s, while a
+scratch study used one or two of the cores.
 
 .. list-table::
    :header-rows: 1
