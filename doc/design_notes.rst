@@ -998,8 +998,11 @@ Delay at the slow corner (limit 1.5 ns, met)
        the wider M6 and M7 add as much capacitance to node B as current.
     #. Reset comparator (the sizing in ``circuits/``): 1.00 and 0.96 ns at
        taps 0.11 and 0.41 V on the schematic (sign-off run in the README),
-       1.08 ns on the extracted compact slice alone (``signoff/slice.toml``,
-       same run) and 1.05 ns with it in all 31 positions (``make drawn``).
+       1.08 ns on the extracted compact slice alone with Magic's lumped
+       junctions (``signoff/slice.toml``, an earlier sign-off run), 0.87 and
+       0.85 ns on the merged extraction with each device's own junctions
+       (clean-clone run of the README), and 1.05 ns with the lumped slice in
+       all 31 positions (``make drawn``).
 
 Offset sigma at code 000 (limit 3 mV, not met)
     #. First cut, loads 12/1 um, pair 20/0.5 um, no reset: 3.92 mV

@@ -85,8 +85,9 @@ had their decoupling caps), the converter gave 1.05 ns
 delay at slow and a clean ramp at typical, but 5.34 mW at code 000, a ratio
 of 2.56 and offset sigmas of 5.55 and 3.88 mV at codes 000 and 101, so
 `signoff/cerise_flash.toml` keeps the schematic slice (see
-`doc/design_notes.rst`, Drawn slice in the converter, where three attempts
-are recorded). The crossing runs
+`doc/design_notes.rst`, Drawn slice in the converter, where four attempts
+are recorded; the fourth met power on the drawn slice but missed the
+125 MS/s ramp, the model's step runs at slow and the offset rows). The crossing runs
 (`make crossings`, schematic) are listed in the design notes. The ramp's
 codes against the input are plotted in `doc/ramp_typical.png` (typical,
 schematic, from `make ramp`, which runs the `ramp` bench of
