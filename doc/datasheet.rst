@@ -70,8 +70,21 @@ Pins
 
 Tap k of the ladder sits at VREFN + k LSB (0.11 to 0.41 V), and code n covers
 VIN from 0.10 + n LSB to 0.10 + (n + 1) LSB. D for the sample taken at rising
-edge n is valid from 0.3 ns after edge n + 1 until edge n + 2, so read it at
-the falling edge between.
+edge n is valid from 0.33 ns after edge n + 1 at the slow corner, into 10 fF,
+until edge n + 2, so read it at the falling edge between. That figure comes
+from a testbench of the encoder and clock driver with the 31 latches' gate
+loads (schematic); with a kit flip-flop's input added to the 10 fF it was
+0.35 ns.
+
+After CLK starts from rest, the first conversions can read several codes
+high while the ladder taps recover from the comparators' first kick (time
+constant near 20 ns), so discard those of the first 40 cycles. In a start-up
+run of the whole converter at typical, code 000 and 250 MS/s (schematic
+slices, outside the sign-off benches), with 0.335 V applied while the clock
+was stopped and the calibration's two levels (0.185 and 0.335 V) from its
+start, the first down step to 0.185 V read 11 for 8 and the second read 10,
+while the same steps from 40 cycles after the start read within 1 LSB. With 0.185 V held from the start every conversion read 8, so the
+error shows where the input moves or sits near a tap.
 
 Operating range
 ---------------
@@ -158,11 +171,12 @@ Rate against bias code
 ----------------------
 
 A comparator must decide within the half period in which CLK is low. The
-table gives the delay of the slower (down) step at 10 mV of overdrive for
-each code, from the step runs of one slice that the ``model`` bench makes at
-each corner (schematic, ``signoff sim`` of the bench at typical, slow and
-fast), and the clock whose half period equals it. That clock is an estimate
-from the delay table, not a conversion run of the model at that clock.
+table gives the delay of the slower (down) step of 100 mV, to 10 mV of
+overdrive, for each code, from the step runs of one slice that the ``model``
+bench makes at each corner (schematic, ``signoff sim`` of the bench at
+typical, slow and fast), and the clock whose half period equals it. That
+clock is an estimate from the delay table, not a conversion run of the model
+at that clock.
 
 .. list-table::
    :header-rows: 1
@@ -196,11 +210,23 @@ from the delay table, not a conversion run of the model at that clock.
      - 16.15, 31
      - 14.62, 34
 
+A longer step is slower. A down step from the top of the input range into
+tap 0.11 V takes longer than 1.5 ns at the slow corner. From 0.42 V to 10 mV
+below the tap, at code 000 and 250 MS/s, one slice decided about 2 ns after
+the step with 5 to 8 mV of margin left at the strobe, both on the schematic
+and on the merged extraction of the drawn slice (runs outside the sign-off
+benches). Once its ladder had settled, the whole converter on the schematic
+slices at slow still converted steps from 0.42 V to 0.10, 0.17 and 0.25 V
+right.
+
 The model's own conversion runs agree with it at the two clocks that the
-calibration uses. At 250 MS/s only code 000 passes the level test at typical
-and fast, and codes 000 and 001 at slow, and at 10 MS/s every code passes at
-every corner, so the calibration locks 000 at 250 MS/s (with no_margin set
-at typical and fast) and 100 at 10 MS/s. The model's ENOB at 250 MS/s and
+calibration uses. On the schematic slice, from whose block runs the model
+takes its parameters, only code 000 passes the level test at 250 MS/s at
+typical and fast, and codes 000 and 001 at slow, and at 10 MS/s every code
+passes at every corner, so the calibration locks 000 at 250 MS/s (with
+no_margin set at typical and fast) and 100 at 10 MS/s. With the drawn slice
+code 101 does not convert at the fast corner (see Layout), so there the
+calibration cannot lock 100 at 10 MS/s. The model's ENOB at 250 MS/s and
 code 000 with the seed-1 offsets is 4.61, 4.64 and 4.55 bits at typical,
 slow and fast (limit 4.2). On a 96-sample sine at 13.02 MHz and code 000
 the ``agreement`` bench gives 5.071 bits on the transistors and 5.144 bits
@@ -223,7 +249,9 @@ The machine runs these steps after a rising edge on start:
 #. Set CODE to 101 and wait SETTLE cycles (512) for VBIAS to settle. The
    ``bias_settle`` bench gives at most 0.78 us for a change from 000 to 101
    and back (slow corner, schematic, sign-off run of the README), so 512
-   cycles cover it up to 650 MS/s.
+   cycles cover it up to 650 MS/s. The same wait, repeated after each code,
+   also covers the 40 cycles to discard after CLK starts from rest (see
+   Pins).
 #. Request 64 levels in a fixed pseudo-random order and compare each result
    with the expected code. The result of a request arrives LATENCY + 1 = 4
    cycles later, because the machine captures D on the falling edge and
@@ -296,3 +324,24 @@ no metal above Metal4, so it is counted in the column's area; it is not
 drawn. The whole macro is then
 about 89,000 um2 (0.09 mm2). This estimate has no limit and no run behind
 it beyond the slice's own area figure.
+
+The converter figures in this datasheet are for the schematic slice. With
+the drawn slice in the 31 positions (``make drawn``, Magic's extraction with
+the fingers merged, run before the ladder taps had their decoupling caps) the
+converter draws 5.34 mW at code 000 with a ratio of 2.56, above the 5 mW
+limit and below the 3x ratio. Two more differences were
+seen in runs of the drawn slice outside the sign-off benches:
+
+* Code 101 does not convert at the fast corner. After down steps from
+  0.335 V to 5, 15, 25, 45 and 85 mV below tap 0.19 V at 10 MS/s, one slice
+  left T high every time although OUT - REF had the right sign at the
+  strobe. The schematic slice decided every one of these steps.
+* A comparator that decides near its trip point can leave T and TB between
+  the rails into the encoder's evaluation, which gives the OR of two codes.
+  Within 0.25 mV of the trip, at typical, code 000 and 250 MS/s, the drawn
+  latch's T and TB took 1.0 to 1.7 ns after the latch clock to settle,
+  against 0.6 ns on the schematic. In the whole converter with a mismatch
+  sample, a 97-sample sine at 10.3 MHz read 31 for 27 and gave 3.7 bits,
+  where the schematic slice gave 4.53 bits with every code within 1 LSB.
+  The model takes its parameters from the schematic and does not show this
+  error.

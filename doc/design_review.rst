@@ -488,8 +488,8 @@ integrator meet it. Each finding was seen in a run or a file. Rows marked
        constant near 20 ns, and D read 16 for 15 at 10, 14 and 18 ns. The
        ramp starts at the bottom of the range and does not see it.
      - costs margin
-     - To come: a start-up bench at mid-scale that counts wrong codes, and
-       the number of conversions to discard in the datasheet.
+     - To come: a start-up bench at mid-scale that counts wrong codes. The
+       datasheet's 40 cycles to discard come from one run at typical.
      - start-up bench (to come)
    * - W12
      - The datasheet lacked what an integrator connects by: the reference
@@ -511,3 +511,10 @@ integrator meet it. Each finding was seen in a run or a file. Rows marked
        R2, R6, R9 and R12 are rewritten. The README and the ramp plot are to
        come with the model and datasheet work.
      - reading
+   * - W14
+     - The datasheet left out the delay's 100 mV step, the wrong codes after
+       CLK starts, D's valid time at slow, and how the drawn slice changes
+       the converter.
+     - minor
+     - The datasheet and README state them.
+     - datasheet

@@ -51,8 +51,8 @@ kit's mismatch models with fixed seeds. What is open, and why, stands in
 | \|DNL\| from DC trip points | 0.5 LSB | 0.0024, 0.0097, 0.0009 LSB | typical, slow, fast | `trip`, schematic | met on the schematic; the row asks for the extracted slice (open) |
 | \|INL\| from DC trip points (stretch) | 0.5 LSB | 0.011 LSB | typical | `trip`, schematic | met |
 | Offset sigma, code 000, 40 samples | 3 mV | 3.36 mV | typical | `offset`, schematic | open |
-| Delay, 10 mV overdrive, code 000, taps 0.11 and 0.41 V | 1.5 ns | 1.00 and 0.96 ns (down step; up 0.48 ns) | slow | `delay`, schematic | met on the schematic |
-| Delay on the drawn slice alone, taps 0.11 and 0.41 V | 1.5 ns | 0.87 and 0.85 ns | slow | `delay` in `signoff/slice.toml`, merged extraction with each device's own junctions | met; open while the blocks around it are undrawn |
+| Delay, 100 mV step with 10 mV overdrive, code 000, taps 0.11 and 0.41 V | 1.5 ns | 1.00 and 0.96 ns (down step; up 0.48 ns) | slow | `delay`, schematic | met on the schematic |
+| Delay on the drawn slice alone, 100 mV step with 10 mV overdrive, taps 0.11 and 0.41 V | 1.5 ns | 0.87 and 0.85 ns | slow | `delay` in `signoff/slice.toml`, merged extraction with each device's own junctions | met; open while the blocks around it are undrawn |
 | Offset sigma, code 101, 10 MS/s, 40 samples (own row) | 3 mV | 2.98 mV | typical | `offset`, schematic | met |
 | Trip shift, mean of 31 trip points minus taps, codes 000/011/101 (own row) | ±5 mV | 0.53/0.14/0.08, 0.64/0.15/0.08, 0.49/0.15/0.11 mV | typical, slow, fast | `trip`, schematic | met |
 | Node b before a step, from its balance level (own row) | 150 mV | 6.2, 8.2, 6.3 mV | typical, slow, fast | `delay`, schematic | met |
