@@ -73,8 +73,7 @@ VIN from 0.10 + n LSB to 0.10 + (n + 1) LSB. D for the sample taken at rising
 edge n is valid from 0.33 ns after edge n + 1 at the slow corner, into 10 fF,
 until edge n + 2, so read it at the falling edge between. That figure comes
 from a testbench of the encoder and clock driver with the 31 latches' gate
-loads (schematic); with a kit flip-flop's input added to the 10 fF it was
-0.35 ns.
+loads (schematic).
 
 After CLK starts from rest, the first conversions can read several codes
 high while the ladder taps recover from the comparators' first kick (time
@@ -329,8 +328,8 @@ The converter figures in this datasheet are for the schematic slice. With
 the drawn slice in the 31 positions (``make drawn``, Magic's extraction with
 the fingers merged, run before the ladder taps had their decoupling caps) the
 converter draws 5.34 mW at code 000 with a ratio of 2.56, above the 5 mW
-limit and below the 3x ratio. Two more differences were
-seen in runs of the drawn slice outside the sign-off benches:
+limit and below the 3x ratio. Two more differences were seen in runs of
+the extracted drawn slice outside the sign-off benches:
 
 * Code 101 does not convert at the fast corner. After down steps from
   0.335 V to 5, 15, 25, 45 and 85 mV below tap 0.19 V at 10 MS/s, one slice

@@ -981,6 +981,37 @@ Magic's extraction taken from the signing configuration
     netlist now comes from ``layout/magic_extract.toml``, which names the
     layout alone.
 
+Wrong codes after the clock starts
+    With CLK started from rest at typical, code 000 and 250 MS/s, the first
+    down steps from 0.335 to 0.185 V read 11 and 10 for 8 (start-up run of
+    the whole converter outside the sign-off benches, schematic slices, and
+    the same with the drawn slice). The comparators' first kick pulls the
+    taps down, and the tap caps recharge through the ladder with a time
+    constant near 20 ns. Steps from 40 cycles after the start read within
+    1 LSB, so the datasheet tells you to discard the first 40 cycles. The
+    start-up bench that counts these codes is not built yet.
+
+Code 101 at the fast corner on the drawn slice
+    After down steps from 0.335 V to 5 to 85 mV below tap 0.19 V at
+    10 MS/s, one drawn slice at code 101 and the fast corner left T high
+    every time, although OUT - REF had the right sign at the strobe (runs of
+    the extracted slice outside the sign-off benches). The schematic slice
+    decided every step. The cause has not been analysed. The signature
+    matches Latch pulse too short at low codes above, with the drawn latch's
+    wiring on its nodes. No fix is built; the row stands with the drawn
+    slice in the converter in ``signoff/pending``.
+
+Drawn latch slow near its trip point
+    Within 0.25 mV of the trip, at typical, code 000 and 250 MS/s, the drawn
+    latch's T and TB took 1.0 to 1.7 ns after the latch clock to settle,
+    against 0.6 ns on the schematic. In the whole converter with the drawn
+    slice and a mismatch sample, one comparator left T and TB near 0.6 V
+    into the encoder's evaluation, two rows fired and the NOR ROM gave their
+    OR, 31 for 27, so a 97-sample sine at 10.3 MHz gave 3.7 bits against
+    4.53 bits with the schematic slice (runs outside the sign-off benches).
+    The latch's switching wiring (see Drawn slice in the converter) is the
+    likely cause, not confirmed by a run. No fix is built.
+
 Open rows and their attempts
 ----------------------------
 
