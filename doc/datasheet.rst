@@ -82,8 +82,9 @@ run of the whole converter at typical, code 000 and 250 MS/s (schematic
 slices, outside the sign-off benches), with 0.335 V applied while the clock
 was stopped and the calibration's two levels (0.185 and 0.335 V) from its
 start, the first down step to 0.185 V read 11 for 8 and the second read 10,
-while the same steps from 40 cycles after the start read within 1 LSB. With 0.185 V held from the start every conversion read 8, so the
-error shows where the input moves or sits near a tap.
+while the same steps from 40 cycles after the start read within 1 LSB.
+With 0.185 V held from the start every conversion read 8, so the error
+shows where the input moves or sits near a tap.
 
 Operating range
 ---------------
